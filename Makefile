@@ -1,0 +1,42 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/bgr.toml
+
+.PHONY: all units sim test cases signoff npn-sweep trim-table dead-start mc-300 clean
+
+all: units
+
+# the committed netlist must equal what its generator types out now
+units:
+	mkdir -p build
+	python3 spice/gen_units.py > build/bgr_units.spice
+	cmp build/bgr_units.spice spice/bgr_units.spice
+
+# whole reference at typical: vref, supply current, start-up time, trimmed TC
+sim: units
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 0 --at temp=27
+	$(SIGNOFF) sim $(CONFIG) trim_tc --corner tt --samples 0 --at vdd=3.3
+
+test: units cases signoff
+
+cases:
+	bash tests/run_cases.sh
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# DESIGN RUNS
+npn-sweep: units
+	bash sim/run.sh sim/npn_sweep.sp
+
+trim-table: units
+	$(SIGNOFF) sim $(CONFIG) trim_tc --corner tt --samples 0 --at vdd=3.3
+	grep -h '^code [0-9]* vref' build/signoff/bgr.sim.trim_tc/spec/trim_tc/*/run.log
+
+dead-start: units
+	$(SIGNOFF) sim $(CONFIG) startup_dead --corner tt --samples 0
+
+mc-300: units
+	$(SIGNOFF) sim $(CONFIG) trim_tc --corner tt --samples 300
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+maypole-ref buffer settling after a 100 fC kick into the 2 pF load
+
+* MODELS AND CELLS FOR HAND RUNS
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.param vdd=3.3
+.options reltol=1e-4 method=gear rshunt=1e12
+.include ../spice/bgr_core.spice
+.include ../spice/bgr_trim.spice
+.include ../spice/bgr_ota.spice
+.include ../spice/bgr_buffer.spice
+.include ../spice/bgr_startup.spice
+.include ../spice/bgr_top.spice
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* TRIM PINS AT CODE 8
+* The drivers hold code 8 from t = 0, so the run starts from the trimmed operating point.
+Vtrim3 trim3_drive 0 pwl(0 {vdd} 1u {vdd})
+Vtrim2 trim2_drive 0 pwl(0 0 1u 0)
+Vtrim1 trim1_drive 0 pwl(0 0 1u 0)
+Vtrim0 trim0_drive 0 pwl(0 0 1u 0)
+Rtrim3 trim3_drive trim3 1k
+Rtrim2 trim2_drive trim2 1k
+Rtrim1 trim1_drive trim1 1k
+Rtrim0 trim0_drive trim0 1k
+
+Xref vdd 0 trim0 trim1 trim2 trim3 vref bgr_top
+
+* ADC REFERENCE INPUT AND ITS ROUTING
+Cadc vref 0 2p
+Xw_adc vref 0 cparasitic c=200f
+
+* KICK
+* 10 uA for 9 ns plus two 1 ns edges is 100 fC, into vref at 5 us. The core leaves its DC
+* operating point by about 0.25 mV in the first 3 us of a transient, so the kick waits.
+Ikick 0 vref pulse(0 10u 5u 1n 1n 9n 1)
+
+* Newton stops on Q1 at tt, 27 C with the default gmin of 1 pS. 100 pS across every junction
+* lets it converge, and moves vref by about 0.1 mV.
+.options gmin=1e-10
+
+* The core also balances with no current, and at ss, 27 C the solver lands on a dead state
+* unless the amplifier nodes start near their working levels as well.
+.nodeset v(xref.vgp)={vdd-1.1} v(xref.va)=0.7 v(xref.vsel)=0.7 v(xref.vsa)=0.7
+.nodeset v(xref.vbg)=0.9 v(vref)=0.9
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+* A second pass starts from the first, which can be the solver's unsettled transient fallback.
+op
+op
+
+* REFUSE A DEAD OR UNSETTLED REFERENCE
+let vref_dc = v(vref)
+let balance_mv = 1000*abs(v(vref) - v(xref.vbg))
+echo "operating point: vref $&vref_dc V, $&balance_mv mV off vbg"
+let working = 0
+if vref_dc > 0.8
+  if vref_dc < 1.0
+    if balance_mv < 5
+      let working = 1
+    end
+  end
+end
+if working = 0
+  echo "vref outside 0.8 to 1.0 V or off vbg by 5 mV or more, no figures printed"
+  quit 1
+end
+
+tran 1n 6.2u
+
+* SETTLED VALUE AND ERROR
+* The kick is measured against vref just before it. A reference that still moves by more
+* than 20 uV in the 1 us before the kick was not settled, and gets no figure.
+meas tran vref_early find v(vref) at=4u
+meas tran vref_settled find v(vref) at=5u
+meas tran vref_after find v(vref) at=6u
+let drift_mv = 1000*abs(vref_settled - vref_early)
+let settled = 0
+if drift_mv < 0.02
+  let settled = 1
+end
+if settled = 0
+  echo "vref moved $&drift_mv mV before the kick, no figure printed"
+  quit 1
+end
+let err_1us_mv = 1000*abs(vref_after - vref_settled)
+print err_1us_mv
+.endc
+
+.end

@@ -1,0 +1,54 @@
+maypole-ref supply rejection at 1 kHz, code 8, 2 pF load
+
+* MODELS FOR HAND RUNS
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.param vdd=3.3
+
+.include ../spice/bgr_top.spice
+
+* SUPPLY AND LOAD
+Vdd vdd 0 dc {vdd} ac 1
+Cload vref 0 2p
+
+* TRIM PINS AT CODE 8
+Rtrim3 vdd trim3 1k
+Rtrim2 trim2 0 1k
+Rtrim1 trim1 0 1k
+Rtrim0 trim0 0 1k
+
+Xref vdd 0 trim0 trim1 trim2 trim3 vref bgr_top
+
+* The core also balances with no current at all. Starting the gate line near its working
+* level keeps the operating point off that state.
+.nodeset v(xref.vgp)={vdd-1.1}
+
+.control
+op
+let vref_dc = 0
+let vbg_dc = 0
+let vref_dc = v(vref)
+let vbg_dc = v(xref.vbg)
+echo "operating point: vref $&vref_dc V, vbg $&vbg_dc V"
+
+* REFUSE A DEAD CORE
+* No figure is printed unless the reference came up, and the exit code voids the run.
+if vref_dc < 0.8
+  echo "vref outside 0.8 to 1.0 V, the core did not start"
+  quit 1
+end
+if vref_dc > 1.0
+  echo "vref outside 0.8 to 1.0 V, the core did not start"
+  quit 1
+end
+
+* SUPPLY TO OUTPUT AND CORE
+ac lin 1 1k 1k
+let psrr_1k_db = -db(v(vref) / v(vdd))
+let psrr_core_1k_db = -db(v(xref.vbg) / v(vdd))
+print psrr_1k_db psrr_core_1k_db
+.endc
+
+.end

@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed against the specification and the locked rows before design work, and a
+second set of cases was raised later against the plan. Every case below was worked by hand from
+the kit's model cards; the right-hand column names the row, bench or make target that now covers
+it. Rows are those of ``signoff/bgr.toml`` and its locked include.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - Core ratios taken from silicon VBE slopes leave about 600 ppm/C after trim.
+     - serious
+     - Ratios taken from the kit's npn13G2 in an ideal-loop run: R2/R_eff 6.7 at the centre code,
+       R3/R2 0.863 (see ``doc/notes/core-ratios.md``).
+     - ``make npn-sweep``; rows ``tc``, ``vout_low``, ``vout_high``.
+   * - Trim taps on the top quarter of Rd reach -4.4/+5.1% with code 8 off centre and uneven steps.
+     - serious
+     - 16 Kelvin taps on a 200-unit Rd at fractional unit positions: 0.78 to 0.87% steps, code 8
+       at the zero-TC point, code 0 and 15 at -6.2% and +6.2%.
+     - Rows ``vout_typ``, ``trim_step_max``, ``trim_monotonic``, ``trim_span_low``,
+       ``trim_span_high``; ``make trim-table``.
+   * - One Q1 and eight Q2 instances give 1.7% output sigma, past the trim range.
+     - serious
+     - Q1 is 3 instances and Q2 is 24, no ``m=``.
+     - Rows ``vout_untrimmed`` (stretch), ``vout_low_mc``, ``vout_high_mc``.
+   * - ``vgp`` carries 6 to 7 pF, and a flat bias lets the nulling zero wander from 1.7 to 6x UGF.
+     - serious
+     - Core OTA sized for about 6.3 pF on ``vgp``; both amplifiers are biased from npn units at
+       Q1's VBE, a PTAT current, so gm tracks Rz.
+     - Rows ``pm_core``, ``fz_core``, ``fnd_core``, ``pm_buffer``, ``fz_buffer``, ``fnd_buffer``.
+   * - An NMOS common-source OTA output holds ``vgp`` to ground, so the core's PSRR is 35 to 45 dB.
+     - serious
+     - PMOS common-source output with a folded first stage, so ``vgp`` follows vdd.
+     - Row ``psrr``; ``psrr`` also prints ``psrr_core_1k_db`` at ``vbg``.
+   * - A release on total current leaves both npn off at -40 C in about a quarter of samples.
+     - serious
+     - ``bgr_startup`` compares ``vx`` (branch current into 2 x R2) with ``va`` and pulls ``vgp``
+       down with a limited current until ``vx - va`` passes about 70 mV; ``va`` sees a gate only.
+     - Rows ``startup``, ``startup_mc``, ``startup_dead``, ``startup_dead_mc``; ``make dead-start``;
+       ``trim_tc`` refuses a code with Q1 under 1 uA.
+   * - The mismatch budget left out the trim residual, M2/M1 and R2a/R2b terms.
+     - serious
+     - Budgeted as planned: 594 um2 mirror devices at 0.35 V overdrive, 650 um2 input pair,
+       steps under 0.9%.
+     - Rows ``tc_mc``, ``vout_low_mc``, ``vout_high_mc``; ``make mc-300`` (not yet recorded).
+   * - npn wired with VCE = 0 and Rd ending on Q2's emitter.
+     - serious
+     - Base tied to collector, emitter at vss; Rd and R1 end on Q2's collector-base node.
+     - ``trim_tc`` prints ``iq1_ua``; ``make npn-sweep`` prints VBE at 25 C.
+   * - An own script for LU.b and the wide-metal spacing rules.
+     - serious
+     - Not written. Both rules are in the kit's main deck, which signoff's drc runs on each
+       drawn cell; the project writes no second checker. Nothing is drawn yet.
+     - signoff ``drc`` on ``bgr_core`` and ``bgr_ota`` once drawn (pending).
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - Bias legs without their NMOS diodes and sinks.
+     - minor
+     - ``bgr_core`` holds the cascode bias leg (two NMOS diodes and the sink for ``vcp``).
+     - Row ``idd``.
+   * - Buffer first-stage load pulls fnd to 3x GBW at -40 C.
+     - minor
+     - fnd checked over temperature.
+     - Row ``fnd_buffer``.
+   * - Buffer GBW falls to 7 to 8 MHz at 125 C with a flat bias.
+     - minor
+     - PTAT bias.
+     - Stretch row ``gbw_buffer``.
+   * - M3 without a cascode sees 0.9 V - VBE more VSD than M1.
+     - minor
+     - Every mirror leg is cascoded.
+     - Row ``tc``.
+   * - An unlimited pull-down drives ``vref`` toward vdd during the ramp.
+     - minor
+     - The pull-down is a mirror of the start-up leak current.
+     - ``startup`` prints ``vref_peak_v``.
+   * - A trim pin at a middle level draws crowbar current.
+     - minor
+     - Weak pulls give code 8 when the pins are open; pins are driven rail to rail.
+     - ``tests/cases/trim_map.sp`` (open pins).
+   * - The sg13_hv model holds to L = 10 um.
+     - minor
+     - Longer devices are series stacks.
+     - Netlists.
+   * - The model needs curvature and the 16-code table.
+     - minor
+     - The model is not built yet.
+     - Row ``model`` (pending).
+
+Second review cases
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - The core OTA overpowers the limited pull-down and holds the npn-off state.
+     - serious
+     - The OTA's only pull-up on ``vgp`` is a PMOS stage whose source limiter and bias come from
+       the npn bias current, so it is off while the npn are off and wakes with them.
+     - Rows ``startup_dead``, ``startup_dead_mc``.
+   * - A sample stalled at the wrong level passes ``startup_mc`` on its own final value.
+     - serious
+     - Every start-up run checks the final ``vref`` (0.8325 to 0.9675 V) and Q1's current before it
+       prints any figure.
+     - ``benches/startup_check.ctl`` in ``startup``, ``startup_slow``, ``startup_dead``.
+   * - The 10 us ramp can start the core through Cc, hiding a dead start-up.
+     - serious
+     - Added a 10 ms ramp and a release from the zero-current state with the supply up.
+     - Rows ``startup_slow``, ``startup_dead``, ``startup_dead_mc``.
+   * - Phase margin passes without the nulling resistor.
+     - serious
+     - Zero and second pole over UGF are rows at every corner and temperature.
+     - Rows ``fz_buffer``, ``fnd_buffer``, ``fz_core``, ``fnd_core``; a planted Rz short is not
+       built yet (pending).
+   * - Trim span, step and code order are never checked.
+     - serious
+     - ``trim_tc`` sweeps all 16 codes at 27 C.
+     - Rows ``trim_step_max``, ``trim_monotonic``, ``trim_span_low``, ``trim_span_high``.

@@ -1,0 +1,104 @@
+* maypole-ref core loop amplifier
+
+.subckt bgr_ota vdd vss inp inn out ib
+
+* BIAS
+* ib is a PTAT sink in the core, 2.7 uA at 27 C; every current below scales with it.
+XMB0a ib ib vdd vdd sg13_hv_pmos w=8u l=10u ng=1          ; diode, 1.35 uA, VSG about 1.0 V
+XMB0b ib ib vdd vdd sg13_hv_pmos w=8u l=10u ng=1
+XMPB1 vbn ib vdd vdd sg13_hv_pmos w=4u l=10u ng=1         ; 0.68 uA into the sink diode
+XMPB2 vbc ib vdd vdd sg13_hv_pmos w=2u l=10u ng=1         ; 0.34 uA into the cascode bias
+XMNBa vbn vbn nb1 vss sg13_hv_nmos w=4u l=9.6u ng=1       ; sink diode, 4/48 as a stack
+XMNBb nb1 vbn nb2 vss sg13_hv_nmos w=4u l=9.6u ng=1
+XMNBc nb2 vbn nb3 vss sg13_hv_nmos w=4u l=9.6u ng=1
+XMNBd nb3 vbn nb4 vss sg13_hv_nmos w=4u l=9.6u ng=1
+XMNBe nb4 vbn vss vss sg13_hv_nmos w=4u l=9.6u ng=1
+
+* The tail is mirrored from vbn, not from ib. Taken from ib, it came up before the 3 pF on vbn
+* and pumped both fold nodes up to the tail during power-up, which stalled the loop for 10 us.
+XMNTa pt vbn nt1 vss sg13_hv_nmos w=2u l=9.6u ng=1        ; 0.34 uA
+XMNTb nt1 vbn nt2 vss sg13_hv_nmos w=2u l=9.6u ng=1
+XMNTc nt2 vbn nt3 vss sg13_hv_nmos w=2u l=9.6u ng=1
+XMNTd nt3 vbn nt4 vss sg13_hv_nmos w=2u l=9.6u ng=1
+XMNTe nt4 vbn vss vss sg13_hv_nmos w=2u l=9.6u ng=1
+XMBT pt pt vdd vdd sg13_hv_pmos w=2u l=10u ng=1
+XMTa tail pt vdd vdd sg13_hv_pmos w=8u l=10u ng=1         ; tail 2.7 uA, 8x
+XMTb tail pt vdd vdd sg13_hv_pmos w=8u l=10u ng=1
+
+* vbc is one strongly inverted VGS (1/77) above ground, about 1.25 V, which leaves the fold
+* nodes near 0.6 V: enough VDS for the sinks and still 0.9 V of VSD for the input pair at 125 C.
+XMNCa vbc vbc nc1 vss sg13_hv_nmos w=1u l=9.6u ng=1
+XMNCb nc1 vbc nc2 vss sg13_hv_nmos w=1u l=9.6u ng=1
+XMNCc nc2 vbc nc3 vss sg13_hv_nmos w=1u l=9.6u ng=1
+XMNCd nc3 vbc nc4 vss sg13_hv_nmos w=1u l=9.6u ng=1
+XMNCe nc4 vbc nc5 vss sg13_hv_nmos w=1u l=9.6u ng=1
+XMNCf nc5 vbc nc6 vss sg13_hv_nmos w=1u l=9.6u ng=1
+XMNCg nc6 vbc nc7 vss sg13_hv_nmos w=1u l=9.6u ng=1
+XMNCh nc7 vbc vss vss sg13_hv_nmos w=1u l=9.6u ng=1
+
+* INPUT PAIR
+* 650 um2 each (0.18 mV sigma); weak inversion at 1.35 uA, gm1 about 34 uS.
+* The well is tied to the tail. The tap that drives inp has about 100k behind it, and with the
+* well at vdd the gate-to-body capacitance put a pole near 1 MHz into the core loop.
+XM1 f1 inp tail tail sg13_hv_pmos w=260u l=2.5u ng=20
+XM2 f2 inn tail tail sg13_hv_pmos w=260u l=2.5u ng=20
+
+* FOLDING SINKS
+* 2.0 uA each (1.35 from the pair, 0.68 for the branch), 12/48 at about 0.4 V overdrive, so
+* their gm is near half of gm1 and their mismatch counts at half weight
+XMN1a f1 vbn s1a vss sg13_hv_nmos w=12u l=9.6u ng=1
+XMN1b s1a vbn s1b vss sg13_hv_nmos w=12u l=9.6u ng=1
+XMN1c s1b vbn s1c vss sg13_hv_nmos w=12u l=9.6u ng=1
+XMN1d s1c vbn s1d vss sg13_hv_nmos w=12u l=9.6u ng=1
+XMN1e s1d vbn vss vss sg13_hv_nmos w=12u l=9.6u ng=1
+XMN2a f2 vbn s2a vss sg13_hv_nmos w=12u l=9.6u ng=1
+XMN2b s2a vbn s2b vss sg13_hv_nmos w=12u l=9.6u ng=1
+XMN2c s2b vbn s2c vss sg13_hv_nmos w=12u l=9.6u ng=1
+XMN2d s2c vbn s2d vss sg13_hv_nmos w=12u l=9.6u ng=1
+XMN2e s2d vbn vss vss sg13_hv_nmos w=12u l=9.6u ng=1
+
+* CASCODES
+XMC1 x1 vbc f1 vss sg13_hv_nmos w=10u l=2u ng=1           ; 0.68 uA, gm about 16 uS
+XMC2 x2 vbc f2 vss sg13_hv_nmos w=10u l=2u ng=1
+
+* MIRROR
+* Small on purpose: 3.6 uS of gm on about 0.2 pF puts the mirror pole near 3 MHz, while the
+* 27 um2 pair still adds only 0.14 mV sigma at gm/gm1 of 0.1.
+XMP1 x2 x2 vdd vdd sg13_hv_pmos w=3u l=9u ng=1
+XMP2 x1 x2 vdd vdd sg13_hv_pmos w=3u l=9u ng=1
+
+* OUTPUT STAGE
+* PMOS common source from vdd: x1 is held by the PMOS mirror and the Miller loop holds out to
+* x1, so vgp follows vdd (within 0.3% at 1 kHz) and the core mirror keeps its VSG.
+XMO so x1 vdd vdd sg13_hv_pmos w=160u l=1u ng=16          ; 4.3 uA, gm2 about 92 uS
+XMNO out vbn vss vss sg13_hv_nmos w=5.4u l=9.6u ng=1      ; sink, about 6x the diode
+* The cascode also limits the pull-up to about 2.4x the stage current, and the limit follows ib.
+* With the core's npn off, ib is near zero and the OTA cannot hold vgp up against the start-up
+* pull-down; a wide cascode (ratio 160) sourced 6 uA there and held the core off.
+XMLC out vpc so vdd sg13_hv_pmos w=4u l=2u ng=1           ; 4.3 uA at 0.4 V overdrive
+XMBC1 vpc vpc mb1 vdd sg13_hv_pmos w=1u l=8u ng=1         ; 1/16 at 0.4 uA, VSG about 1.35 V
+XMBC2 mb1 vpc vdd vdd sg13_hv_pmos w=1u l=8u ng=1
+XMNBCa vpc vbn nbc1 vss sg13_hv_nmos w=1u l=9.6u ng=1     ; 0.4 uA
+XMNBCb nbc1 vbn vss vss sg13_hv_nmos w=1u l=9.6u ng=1
+
+* COMPENSATION
+* With beta about 0.6: UGF = beta gm1 / (2 pi Cc) = 0.5 MHz for Cc = 6.5 pF;
+* fnd = gm2 / (2 pi CL) = 2.3 MHz on 6.3 pF of vgp, 4.7x UGF;
+* Rz = 1/gm2 + 1/(3 beta gm1) = 10.9k + 16.3k = 27.2k, eleven 2.48k units, zero at 3.1x UGF.
+XCc out cz cap_cmim w=66u l=66u
+XRz0 cz rz1 vss rppd w=1u l=9.4u b=0
+XRz1 rz1 rz2 vss rppd w=1u l=9.4u b=0
+XRz2 rz2 rz3 vss rppd w=1u l=9.4u b=0
+XRz3 rz3 rz4 vss rppd w=1u l=9.4u b=0
+XRz4 rz4 rz5 vss rppd w=1u l=9.4u b=0
+XRz5 rz5 rz6 vss rppd w=1u l=9.4u b=0
+XRz6 rz6 rz7 vss rppd w=1u l=9.4u b=0
+XRz7 rz7 rz8 vss rppd w=1u l=9.4u b=0
+XRz8 rz8 rz9 vss rppd w=1u l=9.4u b=0
+XRz9 rz9 rz10 vss rppd w=1u l=9.4u b=0
+XRz10 rz10 x1 vss rppd w=1u l=9.4u b=0
+
+* ESTIMATED WIRE LOADS
+Xw_x1 x1 vss cparasitic c=10f
+Xw_tail tail vss cparasitic c=10f
+.ends bgr_ota

@@ -1,0 +1,39 @@
+* maypole-ref start-up
+
+.subckt bgr_startup vdd vss vgp vx va
+
+* ALWAYS-ON BIAS
+* gates at ground, 8 x 0.5/10 in series: about 0.3 uA at tt and under 1 uA at ff, 3.6 V, -40 C;
+* the only current left once the core runs
+XML1 ts vss l1 vdd sg13_hv_pmos w=0.5u l=10u
+XML2 l1 vss l2 vdd sg13_hv_pmos w=0.5u l=10u
+XML3 l2 vss l3 vdd sg13_hv_pmos w=0.5u l=10u
+XML4 l3 vss l4 vdd sg13_hv_pmos w=0.5u l=10u
+XML5 l4 vss l5 vdd sg13_hv_pmos w=0.5u l=10u
+XML6 l5 vss l6 vdd sg13_hv_pmos w=0.5u l=10u
+XML7 l6 vss l7 vdd sg13_hv_pmos w=0.5u l=10u
+XML8 l7 vss vdd vdd sg13_hv_pmos w=0.5u l=10u
+XMK1 nd vss k1 vdd sg13_hv_pmos w=0.5u l=10u
+XMK2 k1 vss k2 vdd sg13_hv_pmos w=0.5u l=10u
+XMK3 k2 vss k3 vdd sg13_hv_pmos w=0.5u l=10u
+XMK4 k3 vss k4 vdd sg13_hv_pmos w=0.5u l=10u
+XMK5 k4 vss k5 vdd sg13_hv_pmos w=0.5u l=10u
+XMK6 k5 vss k6 vdd sg13_hv_pmos w=0.5u l=10u
+XMK7 k6 vss k7 vdd sg13_hv_pmos w=0.5u l=10u
+XMK8 k7 vss vdd vdd sg13_hv_pmos w=0.5u l=10u
+XMND nd nd vss vss sg13_hv_nmos w=2u l=4u
+
+* NPN CONDUCTION SENSE
+* vx - va is I_Q1 * R2, zero while the npn are off and 0.26 to 0.5 V in operation.
+* The 8:1 pair runs in weak inversion, so en stays high until vx - va passes n VT ln 8,
+* about 60 mV at -40 C and 100 mV at 125 C; va sees a gate only.
+XMSA na va ts vdd sg13_hv_pmos w=5u l=1u
+XMSB en vx ts vdd sg13_hv_pmos w=40u l=1u
+XMNA na na vss vss sg13_hv_nmos w=2u l=4u
+XMNB en na vss vss sg13_hv_nmos w=2u l=4u
+
+* LIMITED PULL-DOWN
+* twice the leak current, so vref does not follow vdd during the ramp
+XMSW vgp en pd vss sg13_hv_nmos w=2u l=1u
+XMPD pd nd vss vss sg13_hv_nmos w=4u l=4u
+.ends bgr_startup

@@ -1,0 +1,20 @@
+loop-gain measurement with a garbled probe
+* This deck must fail: ngspice exits non-zero and prints no pm_deg or ugf_mhz.
+* The known loop of loopgain_known.sp, with its sense side wired to a misspelt node, so the
+* probe's loop_sense hangs on Vloop alone and the loop is open.
+
+.param a0=1000 rdrive=2k rsense=8k rsecond=1k twopi=6.283185307179586
+.param cfirst={1/(twopi*10k*(rdrive+rsense))} csecond={1/(twopi*10meg*rsecond)}
+
+* LOOP
+Eamp amp 0 0 fb {a0}
+Rdrive amp loop_drive {rdrive}
+Rsense loop_sens first {rsense}
+Cfirst first 0 {cfirst}
+Ebuf second_in 0 first 0 1
+Rsecond second_in fb {rsecond}
+Csecond fb 0 {csecond}
+
+.include ../../benches/loopgain.ctl
+
+.end

@@ -1,0 +1,74 @@
+# maypole-ref
+
+maypole-ref is a buffered 0.900 V bandgap reference on IHP SG13G2 for 2 pF ADC reference inputs, from a 2.7 to 3.6 V supply over -40 to 125 C. A current-mode (Banba) core with a 3:24 npn13G2 pair makes a current of VBE/R2 plus ΔVBE/R_eff, and a third mirror leg turns it into 0.9 V across R3. A two-stage OTA closes the core loop, a 4-bit Kelvin tap on the PTAT-gain network trims it by ±6% in 0.8% steps, and a unity-gain two-stage buffer drives the load. Both amplifiers are compensated with a nulling resistor in series with Cc, Rz = 1/gm2 + 1/(3 gm1), so that the zero sits in the left half plane at three times the unity-gain frequency and gm2/CL at four times. Both are biased from npn units at Q1's VBE, a PTAT current, so that gm tracks Rz over temperature.
+
+```
+ vdd ──┬───────────────┬──────────────────────────┬─────────────────┐
+ ┌─────┴──────┐  vgp ┌──┴──────────────────────┐ vbg ┌──────┴──────┐
+ │ bgr_startup├─────►│ bgr_core                ├────►│ bgr_buffer  ├──► vref 0.900 V
+ └─────▲──────┘      │ PMOS mirror, 3:24 npn,  │     └──────▲──────┘     (2 pF)
+       └── vx, va ───┤ R1 / Rd taps, R2, R3    ├── ib_buf ──┘
+                     └──┬───┬───────┬──────────┘
+                     va │   │ tap[15:0]  │ ib_ota
+                  ┌─────▼───┴──┐  ┌─────▼──────┐
+       vgp ◄──────┤ bgr_ota    │◄─┤ bgr_trim   │◄── trim[3:0] (pins)
+                  └────────────┘vsel└──────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+```
+make sim     # the whole reference at typical: vref, supply current, start-up time, trimmed TC
+make test    # the measurement tests in tests/cases, then signoff run signoff/bgr.toml
+```
+
+`bash .ci/run` is what CI runs: it installs what is missing, runs `make test` and prints `signoff/pending`.
+
+Design runs outside CI:
+
+| Target | Run |
+|---|---|
+| `make npn-sweep` | Q1/Q2 and the resistor units around an ideal loop, -40 to 125 C, codes 0, 8 and 15 |
+| `make trim-table` | output at all 16 codes at 27 C, tt, 3.3 V |
+| `make dead-start` | release from the zero-current state at tt, -40, 27 and 125 C |
+| `make mc-300` | trim_tc over 300 mismatch samples (not yet recorded) |
+
+## Blocks
+
+| Block | Ports | File |
+|---|---|---|
+| `bgr_top` | `vdd vss trim0 trim1 trim2 trim3 vref` | `spice/bgr_top.spice` |
+| `bgr_core` | `vdd vss vgp va tap0 … tap15 vbg vx ib_ota ib_buf` | `spice/bgr_core.spice`, resistor strings typed out by `spice/gen_units.py` into `spice/bgr_units.spice` |
+| `bgr_trim` | `vdd vss trim0 … trim3 tap0 … tap15 va vsel vsa` | `spice/bgr_trim.spice` |
+| `bgr_ota` | `vdd vss inp inn out ib` | `spice/bgr_ota.spice` |
+| `bgr_buffer` | `vdd vss in fb out ib` | `spice/bgr_buffer.spice` |
+| `bgr_startup` | `vdd vss vgp vx va` | `spice/bgr_startup.spice` |
+
+`vsa` is `va` through a dummy path of the same four switches as the selected tap, so both OTA inputs see the same series resistance. The buffer's `fb` is its inverting input, tied to `vref` at the top level, which lets the stability bench break the loop there. Trim pins are CMOS inputs referred to vdd and are driven rail to rail; weak pulls give code 8 (1000b) when they are left open.
+
+## Verification
+
+Benches are plain ngspice decks in `benches/`, run by `signoff` at the corners of `signoff/bgr.limits.toml` (tt, 3.3 V, 27 C; ss, 2.7 V, -40 C with wcs resistors, capacitors and npn; ff, 3.6 V, 125 C with bcs) and, where a row asks, at -40, 27 and 125 C and over fixed-seed mismatch samples. Shared measurement steps are `.ctl` files in `benches/`, and each has a test in `tests/cases` with a known answer and a case that must fail.
+
+| Bench | Analysis | Prints |
+|---|---|---|
+| `trim_tc` | DC: all 16 codes at 27 C, the code nearest 0.900 V, then -40 to 125 C at that code | `code tc_ppm vout_min_v vout_max_v vout_untrimmed_v iq1_ua trim_step_max_pct trim_step_min_pct trim_span_low_pct trim_span_high_pct` |
+| `startup` | transient: 10 us ramp of vdd, code 8, 2 pF | `t_settle_us vout_v idd_ua vref_peak_v` |
+| `startup_slow` | transient: 10 ms ramp | `vout_slow_v` |
+| `startup_dead` | transient: release of `vgp` from vdd with the supply up | `vout_dead_v t_release_us` |
+| `stb_buffer` | AC loop gain at the buffer's `fb`, Tian's method, loop closed at DC | `pm_deg ugf_mhz fz_ratio fnd_ratio` |
+| `stb_core` | AC loop gain at `vgp`, codes 0, 8 and 15 | `pm_deg ugf_mhz fz_ratio fnd_ratio` |
+| `psrr` | AC from vdd to `vref` and to `vbg` | `psrr_1k_db psrr_core_1k_db` |
+| `kick` | transient: 100 fC into the 2 pF load | `err_1us_mv` |
+
+Every start-up run checks, before it prints any figure, that `vref` ended between 0.8325 and 0.9675 V and that Q1 carries at least 1 uA, so a part that stalls can't pass on its own final value. `t_settle_us` counts from the start of the ramp to the last time `vref` leaves 1% of its final value; idle current is taken from the settled transient.
+
+The layout rules LU.b (N+ within 20 um of a substrate tie) and the wide-metal spacing rules are judged by the kit's DRC deck, which `signoff`'s drc runs on every drawn cell. The project writes no second checker of them. No cell is drawn yet.
+
+Design notes, one for each failure met on the way, are in `doc/notes/`, and the design review with the test or run for each finding is `doc/design_review.rst`.
