@@ -29,8 +29,8 @@ npn-sweep: units
 	bash sim/run.sh sim/npn_sweep.sp
 
 trim-table: units
-	$(SIGNOFF) sim $(CONFIG) trim_tc --corner tt --samples 0 --at vdd=3.3
-	grep -h '^code [0-9]* vref' build/signoff/bgr.sim.trim_tc/spec/trim_tc/*/run.log
+	$(SIGNOFF) sim $(CONFIG) trim_steps --corner tt --samples 0
+	grep -h '^code [0-9]* vref' build/signoff/bgr.sim.trim_steps/spec/trim_steps/*/run.log
 
 dead-start: units
 	$(SIGNOFF) sim $(CONFIG) startup_dead --corner tt --samples 0

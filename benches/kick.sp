@@ -18,7 +18,7 @@ maypole-ref buffer settling after a 100 fC kick into the 2 pF load
 Vdd vdd 0 {vdd}
 
 * TRIM PINS AT CODE 8
-* The drivers hold code 8 from t = 0, so the run starts from the trimmed operating point.
+* The drivers hold code 8 through the whole run, so that only the kick moves vref.
 Vtrim3 trim3_drive 0 pwl(0 {vdd} 1u {vdd})
 Vtrim2 trim2_drive 0 pwl(0 0 1u 0)
 Vtrim1 trim1_drive 0 pwl(0 0 1u 0)
@@ -35,13 +35,10 @@ Cadc vref 0 2p
 Xw_adc vref 0 cparasitic c=200f
 
 * KICK
-* 10 uA for 9 ns plus two 1 ns edges is 100 fC, into vref at 5 us. The core leaves its DC
-* operating point by about 0.25 mV in the first 3 us of a transient, so the kick waits.
+* 10 uA for 9 ns plus two 1 ns edges is 100 fC, into vref at 5 us. The transient solves its
+* own operating point, and where ngspice gets there by its transient fallback, vref still
+* moves by about 0.2 mV over the first 3 us. The kick waits for that to die out.
 Ikick 0 vref pulse(0 10u 5u 1n 1n 9n 1)
-
-* Newton stops on Q1 at tt, 27 C with the default gmin of 1 pS. 100 pS across every junction
-* lets it converge, and moves vref by about 0.1 mV.
-.options gmin=1e-10
 
 * The core also balances with no current, and at ss, 27 C the solver lands on a dead state
 * unless the amplifier nodes start near their working levels as well.
@@ -49,11 +46,13 @@ Ikick 0 vref pulse(0 10u 5u 1n 1n 9n 1)
 .nodeset v(xref.vbg)=0.9 v(vref)=0.9
 
 .control
+* An operating point that Newton, gmin and source stepping can't find falls back to a transient
+* from a dead circuit with the supply up; 300 us lets the start-up and both loops settle.
+optran 1 1 1 100n 300u 0
 set num_threads=1
 
 * OPERATING POINT
-* A second pass starts from the first, which can be the solver's unsettled transient fallback.
-op
+* The transient below solves its own operating point again, from the same nodesets.
 op
 
 * REFUSE A DEAD OR UNSETTLED REFERENCE
@@ -73,6 +72,7 @@ if working = 0
   quit 1
 end
 
+* KICK RUN
 tran 1n 6.2u
 
 * SETTLED VALUE AND ERROR

@@ -1,5 +1,7 @@
 * LOOP-GAIN PROBE
-* Tian's double injection. A deck cuts its loop at one node and names the two sides:
+* Double injection after Tian et al., "Striving for small-signal stability" (IEEE Circuits and
+* Devices Magazine, 2001), with the two results joined in Middlebrook's form.
+* A deck cuts its loop at one node and names the two sides:
 *   loop_drive  the side driven by the amplifier's output
 *   loop_sense  the side that feeds back to its input
 * then includes this file after its own checks, for example
@@ -7,8 +9,10 @@
 *   .include loopgain.ctl
 * Vloop ties the two sides at DC, so the loop stays closed for the operating point.
 * The control part prints pm_deg and ugf_mhz, and leaves loop_ugf_hz, loop_pm_deg and
-* loop_dc_gain as variables for later control blocks. Set loop_fstart and loop_fstop
-* beforehand to move the sweep (10 Hz to 10 GHz otherwise).
+* loop_dc_gain as variables for later control blocks, with the current-injection sweep as
+* the current plot. Set loop_fstart and loop_fstop beforehand to move the sweep (10 Hz to
+* 10 GHz otherwise). It quits with exit code 1, and prints no figure, when the probe gives
+* no data, the loop is not closed, or the gain never crosses 1.
 Vloop loop_sense loop_drive dc 0 ac 1
 Iloop 0 loop_drive dc 0 ac 0
 

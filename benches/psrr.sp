@@ -26,6 +26,10 @@ Xref vdd 0 trim0 trim1 trim2 trim3 vref bgr_top
 .nodeset v(xref.vgp)={vdd-1.1}
 
 .control
+set num_threads=1
+* An operating point that Newton, gmin and source stepping can't find falls back to a transient
+* from a dead circuit with the supply up; 300 us lets the start-up and both loops settle.
+optran 1 1 1 100n 300u 0
 op
 let vref_dc = 0
 let vbg_dc = 0

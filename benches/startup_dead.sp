@@ -21,7 +21,10 @@ Bhold xref.vgp vdd I=1m*v(hold)*(v(xref.vgp) - v(vdd))
 
 .control
 set num_threads=1
-save v(vref) i(vdd) @q.xref.xcore.xq1a.qnpn13g2[ic] @q.xref.xcore.xq1b.qnpn13g2[ic] @q.xref.xcore.xq1c.qnpn13g2[ic]
+* An operating point that Newton, gmin and source stepping can't find falls back to a 300 us
+* transient with the hold on.
+optran 1 1 1 100n 300u 0
+save v(vref) i(vdd) v(xref.vx) v(xref.va)
 tran 20n 120u 0 50n
 .include startup_check.ctl
 let settle_sig = v(vref)

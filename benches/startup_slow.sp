@@ -14,7 +14,7 @@ Xref vdd 0 trim0 trim1 trim2 trim3 vref bgr_top
 
 .control
 set num_threads=1
-save v(vref) i(vdd) @q.xref.xcore.xq1a.qnpn13g2[ic] @q.xref.xcore.xq1b.qnpn13g2[ic] @q.xref.xcore.xq1c.qnpn13g2[ic]
+save v(vref) i(vdd) v(xref.vx) v(xref.va)
 tran 1u 10.2m 0 5u uic
 .include startup_check.ctl
 echo "vout_slow_v = $&vout_v"

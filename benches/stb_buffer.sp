@@ -17,11 +17,11 @@ maypole-ref buffer loop gain, code 8, 2 pF load
 Vdd vdd 0 {vdd}
 
 * TRIM PINS AT CODE 8
-* The drivers hold code 8 from t = 0, so the operating point is the trimmed one.
-Vtrim3 trim3_drive 0 pwl(0 {vdd} 1u {vdd})
-Vtrim2 trim2_drive 0 pwl(0 0 1u 0)
-Vtrim1 trim1_drive 0 pwl(0 0 1u 0)
-Vtrim0 trim0_drive 0 pwl(0 0 1u 0)
+* The operating point and the AC sweeps take the dc level. The 100 ns edge serves a transient.
+Vtrim3 trim3_drive 0 dc {vdd} pwl(0 0 100n {vdd})
+Vtrim2 trim2_drive 0 dc 0 pwl(0 0 100n 0)
+Vtrim1 trim1_drive 0 dc 0 pwl(0 0 100n 0)
+Vtrim0 trim0_drive 0 dc 0 pwl(0 0 100n 0)
 Rtrim3 trim3_drive trim3 1k
 Rtrim2 trim2_drive trim2 1k
 Rtrim1 trim1_drive trim1 1k
@@ -51,23 +51,19 @@ Xw_ibbuf ib_buf 0 cparasitic c=15f
 Cadc loop_drive 0 2p
 Xw_adc loop_drive 0 cparasitic c=200f
 
-* Newton stops on Q1 at tt, 27 C with the default gmin of 1 pS. 100 pS across every junction
-* lets it converge, and moves vref by about 0.1 mV.
-.options gmin=1e-10
-
 * The core also balances with no current, and at ss, 27 C the solver lands on a dead state
 * unless the amplifier nodes start near their working levels as well.
 .nodeset v(vgp)={vdd-1.1} v(va)=0.7 v(vsel)=0.7 v(vsa)=0.7 v(vbg)=0.9
 .nodeset v(loop_drive)=0.9 v(loop_sense)=0.9
 
 .control
+* An operating point that Newton, gmin and source stepping can't find falls back to a transient
+* from a dead circuit with the supply up; 300 us lets the start-up and both loops settle.
+optran 1 1 1 100n 300u 0
 set num_threads=1
 
 * OPERATING POINT
-* A second pass starts from the first. Where Newton fails, ngspice falls back to a short
-* transient that can stop short of balance (vref 15 mV off vbg at ss, -40 C), and the second
-* pass settles it.
-op
+* Every analysis below solves its own operating point again, from the same nodesets.
 op
 
 * REFUSE A DEAD OR UNSETTLED REFERENCE
@@ -93,7 +89,7 @@ end
 * fz = 1/(2 pi Cc (Rz - 1/gm2)) with Rz as the three units' small-signal resistance.
 * fnd = gm2/(2 pi (CL + C1 (1 + CL/Cc))). CL is the load at vref and the output drains. C1 is
 * the driver's gate and the drains on the first-stage node. The input device's gate on vref is
-* left out, so fnd reads a little high; pm_deg is measured and needs none of this.
+* left out, so fnd reads a little high. pm_deg is measured and needs none of this.
 let gm2 = @n.xbuf.xdriver.nsg13_hv_nmos[gm]
 let rz = @n.xbuf.xrz1.nr1[r_ac] + @n.xbuf.xrz2.nr1[r_ac] + @n.xbuf.xrz3.nr1[r_ac]
 let cc = @c.xbuf.xcc.c1[capacitance]

@@ -17,75 +17,76 @@ Rt3 s3 trim3 1k
 Xref vdd 0 trim0 trim1 trim2 trim3 vref bgr_top
 
 * The core also balances with no current; start the gate line near its working level.
-.nodeset v(xref.vgp)={vdd-1.1}
+.nodeset v(xref.vgp)={vdd-1.1} v(xref.va)=0.67 v(xref.vbg)=0.9 v(vref)=0.9
 
 .control
 set num_threads=1
+* An operating point that Newton, gmin and source stepping can't find falls back to a transient
+* from a dead circuit with the supply up; 300 us lets the start-up and both loops settle, where
+* the default 10 us stopped halfway.
+optran 1 1 1 100n 300u 0
 setplot const
 let supply = @vdd[dc]
-let vout = vector(16)
-let iq1 = vector(16)
 
-* ALL CODES AT 27 C
+* TRIM AT 27 C
 option temp=27
-let code = 0
-while code < 16
-  let b0 = code - 2*floor(code/2)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b3 = floor(code/8)
-  alter vt0 dc = b0*supply
-  alter vt1 dc = b1*supply
-  alter vt2 dc = b2*supply
-  alter vt3 dc = b3*supply
-  op
-  let vout[code] = v(vref)
-  let current = @q.xref.xcore.xq1a.qnpn13g2[ic] + @q.xref.xcore.xq1b.qnpn13g2[ic] + @q.xref.xcore.xq1c.qnpn13g2[ic]
-  let iq1[code] = current
-  echo "code $&code vref $&v(vref) V, Q1 $&current A"
-  let code = code + 1
+.include trim_search.ctl
+let search_code = 8
+if vout[8] < 0
+  .include trim_point.ctl
 end
-
-* Results live in the const plot, which every later analysis can still read.
-setplot const
-
-* REFUSE A DEAD CORE
-* A code whose npn carry less than 1 uA landed in the zero-current state; no figure is printed.
-if vecmin(iq1) < 1u
-  echo "a code found the npn off"
-  quit 1
-end
-
-* CODE NEAREST 0.900 V, STEPS AND SPAN
-.include trim_codes.ctl
 
 * DRIFT AT THE CHOSEN CODE
-let b0 = best - 2*floor(best/2)
-let b1 = floor(best/2) - 2*floor(best/4)
-let b2 = floor(best/4) - 2*floor(best/8)
-let b3 = floor(best/8)
-alter vt0 dc = b0*supply
-alter vt1 dc = b1*supply
-alter vt2 dc = b2*supply
-alter vt3 dc = b3*supply
-dc temp -40 125 5
-let box_sig = v(vref)
+* Both sweeps start from 27 C, 15 points up to 125 C and 11 down to -40 C.
+let search_code = best
+.include trim_point.ctl
+dc temp 27 125 7
+set hot_plot = $curplot
+dc temp 27 -40 -6.7
+set cold_plot = $curplot
+setplot const
+let hot = {$hot_plot}.v(vref)
+let cold = {$cold_plot}.v(vref)
+* Device currents are not kept through a sweep, so the npn are judged by the sense: vx - va is
+* 0.16 V or more in operation and -0.07 V with the npn off.
+let hot_sense = {$hot_plot}.v(xref.vx) - {$hot_plot}.v(xref.va)
+let cold_sense = {$cold_plot}.v(xref.vx) - {$cold_plot}.v(xref.va)
+let hot_points = 0
+let hot_points = length(hot)
+let cold_points = 0
+let cold_points = length(cold)
+if hot_points <> 15
+  echo "the sweep above 27 C stopped short"
+  quit 1
+end
+if cold_points <> 11
+  echo "the sweep below 27 C stopped short"
+  quit 1
+end
+if vecmin(hot_sense) < 0.05
+  echo "the npn turned off in the sweep above 27 C"
+  quit 1
+end
+if vecmin(cold_sense) < 0.05
+  echo "the npn turned off in the sweep below 27 C"
+  quit 1
+end
+let box_sig = vector(4)
+let box_sig[0] = vecmin(hot)
+let box_sig[1] = vecmax(hot)
+let box_sig[2] = vecmin(cold)
+let box_sig[3] = vecmax(cold)
 let box_ref = vout[best]
 .include box_tc.ctl
 let vout_untrimmed_v = vout[8]
 let iq1_ua = 1e6*iq1[best]
-let code = best
 
-echo "code = $&code"
+echo "code = $&best"
 echo "tc_ppm = $&tc_ppm"
 echo "vout_min_v = $&vout_min_v"
 echo "vout_max_v = $&vout_max_v"
 echo "vout_untrimmed_v = $&vout_untrimmed_v"
 echo "iq1_ua = $&iq1_ua"
-echo "trim_step_max_pct = $&trim_step_max_pct"
-echo "trim_step_min_pct = $&trim_step_min_pct"
-echo "trim_span_low_pct = $&trim_span_low_pct"
-echo "trim_span_high_pct = $&trim_span_high_pct"
 .endc
 
 .end

@@ -27,7 +27,7 @@ Serious findings
      - 16 Kelvin taps on a 200-unit Rd at fractional unit positions: 0.78 to 0.87% steps, code 8
        at the zero-TC point, code 0 and 15 at -6.2% and +6.2%.
      - Rows ``vout_typ``, ``trim_step_max``, ``trim_monotonic``, ``trim_span_low``,
-       ``trim_span_high``; ``make trim-table``.
+       ``trim_span_high`` (bench ``trim_steps``); ``make trim-table``.
    * - One Q1 and eight Q2 instances give 1.7% output sigma, past the trim range.
      - serious
      - Q1 is 3 instances and Q2 is 24, no ``m=``.
@@ -43,10 +43,11 @@ Serious findings
      - Row ``psrr``; ``psrr`` also prints ``psrr_core_1k_db`` at ``vbg``.
    * - A release on total current leaves both npn off at -40 C in about a quarter of samples.
      - serious
-     - ``bgr_startup`` compares ``vx`` (branch current into 2 x R2) with ``va`` and pulls ``vgp``
-       down with a limited current until ``vx - va`` passes about 70 mV; ``va`` sees a gate only.
+     - ``bgr_startup`` compares ``vx`` (the branch current at half scale into 0.9 of 2 x R2) with
+       ``va`` and pulls ``vgp`` down with a limited current until ``vx - va`` passes 60 to 100 mV,
+       when Q1 carries about half its current; ``va`` sees a gate only.
      - Rows ``startup``, ``startup_mc``, ``startup_dead``, ``startup_dead_mc``; ``make dead-start``;
-       ``trim_tc`` refuses a code with Q1 under 1 uA.
+       ``trim_tc`` and ``trim_steps`` refuse a code with Q1 under 1 uA.
    * - The mismatch budget left out the trim residual, M2/M1 and R2a/R2b terms.
      - serious
      - Budgeted as planned: 594 um2 mirror devices at 0.35 V overdrive, 650 um2 input pair,
@@ -124,8 +125,8 @@ Second review cases
      - Rows ``startup_dead``, ``startup_dead_mc``.
    * - A sample stalled at the wrong level passes ``startup_mc`` on its own final value.
      - serious
-     - Every start-up run checks the final ``vref`` (0.8325 to 0.9675 V) and Q1's current before it
-       prints any figure.
+     - Every start-up run checks the final ``vref`` (0.8325 to 0.9675 V) and that the npn conduct
+       (``vx - va`` at least 50 mV, Q1 above about 1.8 uA) before it prints any figure.
      - ``benches/startup_check.ctl`` in ``startup``, ``startup_slow``, ``startup_dead``.
    * - The 10 us ramp can start the core through Cc, hiding a dead start-up.
      - serious
@@ -138,5 +139,5 @@ Second review cases
        built yet (pending).
    * - Trim span, step and code order are never checked.
      - serious
-     - ``trim_tc`` sweeps all 16 codes at 27 C.
+     - ``trim_steps`` simulates all 16 codes at 27 C at every corner.
      - Rows ``trim_step_max``, ``trim_monotonic``, ``trim_span_low``, ``trim_span_high``.

@@ -3,13 +3,13 @@
 .subckt bgr_buffer vdd vss in fb out ib
 
 * BIAS FROM THE CORE
-* PTAT sink on ib, 2.7 uA at 27 C; every current below is a multiple of it
+* The core sinks a PTAT 2.7 uA (27 C) from ib, and every current below is a multiple of it.
 Xbias ib ib vdd vdd sg13_hv_pmos w=8u l=3u ng=2          ; 2 fingers, VSG about 0.9 V
 Xtail tail ib vdd vdd sg13_hv_pmos w=40u l=3u ng=10      ; 5x, 13.5 uA
 Xsource out ib vdd vdd sg13_hv_pmos w=136u l=3u ng=34    ; 17x, 46 uA
 
 * INPUT PAIR
-* 6.75 uA each, gm1 about 125 uS; 400 um2 for 0.32 mV sigma of the pair
+* 6.75 uA each and gm1 about 125 uS. 400 um2 each for 0.32 mV sigma of the pair.
 Xfb mirror fb tail vdd sg13_hv_pmos w=200u l=2u ng=20
 Xin stage1 in tail vdd sg13_hv_pmos w=200u l=2u ng=20
 
@@ -21,7 +21,7 @@ Xmirror_diode mirror mirror vss vss sg13_hv_nmos w=6u l=4u
 Xmirror stage1 mirror vss vss sg13_hv_nmos w=6u l=4u
 
 * SECOND STAGE
-* gm2 about 0.84 mS at 46 uA; short L keeps its gate, most of C1, near 65 fF
+* gm2 about 0.84 mS at 46 uA. The short L keeps its gate, most of C1, near 65 fF.
 Xdriver out stage1 vss vss sg13_hv_nmos w=72u l=0.5u ng=8
 
 * COMPENSATION

@@ -9,7 +9,7 @@
 XM1 p1 vgp vdd vdd sg13_hv_pmos w=66u l=9u ng=6
 XM2 p2 vgp vdd vdd sg13_hv_pmos w=66u l=9u ng=6
 XM3 p3 vgp vdd vdd sg13_hv_pmos w=66u l=9u ng=6
-* sense leg at half current into twice R2
+* sense leg at half current into twice R2, vx at 0.9 of it
 XM4 p4 vgp vdd vdd sg13_hv_pmos w=33u l=9u ng=3
 
 * MIRROR CASCODES
@@ -17,7 +17,7 @@ XM4 p4 vgp vdd vdd sg13_hv_pmos w=33u l=9u ng=3
 XMC1 va vcp p1 vdd sg13_hv_pmos w=22u l=3u ng=2
 XMC2 vb vcp p2 vdd sg13_hv_pmos w=22u l=3u ng=2
 XMC3 vbg vcp p3 vdd sg13_hv_pmos w=22u l=3u ng=2
-XMC4 vx vcp p4 vdd sg13_hv_pmos w=11u l=3u
+XMC4 xs vcp p4 vdd sg13_hv_pmos w=11u l=3u
 
 * BRANCH A
 * Self-heating is off in every npn: at 1.4 uA a unit it is 0.01 K, and its thermal node
@@ -58,8 +58,9 @@ XQ2x vc vc vss vss npn13G2 selft=0
 
 * OUTPUT AND SENSE
 XR3 vbg vss vss bgr_r3
-XRX1 vx xm vss bgr_r2
-XRX2 xm vss vss bgr_r2
+* vx - va = I_Q1 R2 - 0.1 I R2: about 0.27 V at 27 C and still 0.16 V at -40 C in operation, and
+* -0.07 V with the npn off, so the start-up lets go only once Q1 carries about half its current.
+XRX xs vx vss vss bgr_rx
 
 * CASCODE BIAS
 * 2 uA leg; vcn is two NMOS VGS above ground, vcp leaves M1 about 0.55 V of VSD.

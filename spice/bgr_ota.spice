@@ -71,13 +71,16 @@ XMP2 x1 x2 vdd vdd sg13_hv_pmos w=3u l=9u ng=1
 * PMOS common source from vdd: x1 is held by the PMOS mirror and the Miller loop holds out to
 * x1, so vgp follows vdd (within 0.3% at 1 kHz) and the core mirror keeps its VSG.
 XMO so x1 vdd vdd sg13_hv_pmos w=160u l=1u ng=16          ; 4.3 uA, gm2 about 92 uS
-XMNO out vbn vss vss sg13_hv_nmos w=5.4u l=9.6u ng=1      ; sink, about 6x the diode
-* The cascode also limits the pull-up to about 2.4x the stage current, and the limit follows ib.
-* With the core's npn off, ib is near zero and the OTA cannot hold vgp up against the start-up
-* pull-down; a wide cascode (ratio 160) sourced 6 uA there and held the core off.
-XMLC out vpc so vdd sg13_hv_pmos w=4u l=2u ng=1           ; 4.3 uA at 0.4 V overdrive
-XMBC1 vpc vpc mb1 vdd sg13_hv_pmos w=1u l=8u ng=1         ; 1/16 at 0.4 uA, VSG about 1.35 V
-XMBC2 mb1 vpc vdd vdd sg13_hv_pmos w=1u l=8u ng=1
+XMNOa out vbn no1 vss sg13_hv_nmos w=10.8u l=9.6u ng=1     ; sink, 6.75x the diode, 10.8/19.2
+XMNOb no1 vbn vss vss sg13_hv_nmos w=10.8u l=9.6u ng=1
+* Two cascodes limit the pull-up while the bias is not all there. The first takes its gate
+* from ib and cuts off at once when the core's npn current dips. The second takes vpc from the
+* vbn leg and stays off until vbn, which carries about 4 pF, has charged. With either one
+* alone the OTA held vgp up against the start-up pull-down in part of the power-up.
+XMLC1 sc ib so vdd sg13_hv_pmos w=8u l=1u ng=1            ; 4.5 uA at 0.2 V overdrive
+XMLC2 out vpc sc vdd sg13_hv_pmos w=8u l=1u ng=1
+XMBC1 vpc vpc mb1 vdd sg13_hv_pmos w=1u l=10u ng=1        ; 1/20 at 0.4 uA, VSG about 1.4 V
+XMBC2 mb1 vpc vdd vdd sg13_hv_pmos w=1u l=10u ng=1
 XMNBCa vpc vbn nbc1 vss sg13_hv_nmos w=1u l=9.6u ng=1     ; 0.4 uA
 XMNBCb nbc1 vbn vss vss sg13_hv_nmos w=1u l=9.6u ng=1
 
@@ -85,7 +88,7 @@ XMNBCb nbc1 vbn vss vss sg13_hv_nmos w=1u l=9.6u ng=1
 * With beta about 0.6: UGF = beta gm1 / (2 pi Cc) = 0.5 MHz for Cc = 6.5 pF;
 * fnd = gm2 / (2 pi CL) = 2.3 MHz on 6.3 pF of vgp, 4.7x UGF;
 * Rz = 1/gm2 + 1/(3 beta gm1) = 10.9k + 16.3k = 27.2k, eleven 2.48k units, zero at 3.1x UGF.
-XCc out cz cap_cmim w=66u l=66u
+XCc out cz cap_cmim w=76u l=76u
 XRz0 cz rz1 vss rppd w=1u l=9.4u b=0
 XRz1 rz1 rz2 vss rppd w=1u l=9.4u b=0
 XRz2 rz2 rz3 vss rppd w=1u l=9.4u b=0

@@ -24,16 +24,17 @@ XMK8 k7 vss vdd vdd sg13_hv_pmos w=0.5u l=10u
 XMND nd nd vss vss sg13_hv_nmos w=2u l=4u
 
 * NPN CONDUCTION SENSE
-* vx - va is I_Q1 * R2, zero while the npn are off and 0.26 to 0.5 V in operation.
-* The 8:1 pair runs in weak inversion, so en stays high until vx - va passes n VT ln 8,
-* about 60 mV at -40 C and 100 mV at 125 C; va sees a gate only.
+* vx - va is I_Q1 R2 less a tenth of the branch current times R2: -0.07 V while the npn are off
+* and 0.16 to 0.4 V in operation. The 8:1 pair runs in weak inversion, so en stays high until
+* vx - va passes n VT ln 8, about 60 mV at -40 C and 100 mV at 125 C; va sees a gate only.
 XMSA na va ts vdd sg13_hv_pmos w=5u l=1u
 XMSB en vx ts vdd sg13_hv_pmos w=40u l=1u
 XMNA na na vss vss sg13_hv_nmos w=2u l=4u
 XMNB en na vss vss sg13_hv_nmos w=2u l=4u
 
 * LIMITED PULL-DOWN
-* twice the leak current, so vref does not follow vdd during the ramp
-XMSW vgp en pd vss sg13_hv_nmos w=2u l=1u
-XMPD pd nd vss vss sg13_hv_nmos w=4u l=4u
+* four times the leak current, 3 to 5 uA: more than the OTA can source while its npn bias is low,
+* and still little enough that vref does not follow vdd during the ramp
+XMSW vgp en pd vss sg13_hv_nmos w=4u l=1u
+XMPD pd nd vss vss sg13_hv_nmos w=8u l=4u
 .ends bgr_startup

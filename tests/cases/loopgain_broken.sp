@@ -1,4 +1,4 @@
-loop-gain measurement with a garbled probe
+loop-gain measurement with a garbled probe (must fail)
 * This deck must fail: ngspice exits non-zero and prints no pm_deg or ugf_mhz.
 * The known loop of loopgain_known.sp, with its sense side wired to a misspelt node, so the
 * probe's loop_sense hangs on Vloop alone and the loop is open.

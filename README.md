@@ -58,7 +58,8 @@ Benches are plain ngspice decks in `benches/`, run by `signoff` at the corners o
 
 | Bench | Analysis | Prints |
 |---|---|---|
-| `trim_tc` | DC: all 16 codes at 27 C, the code nearest 0.900 V, then -40 to 125 C at that code | `code tc_ppm vout_min_v vout_max_v vout_untrimmed_v iq1_ua trim_step_max_pct trim_step_min_pct trim_span_low_pct trim_span_high_pct` |
+| `trim_tc` | DC: binary search at 27 C for the code nearest 0.900 V, then 27 to 125 C and 27 to -40 C at that code | `code tc_ppm vout_min_v vout_max_v vout_untrimmed_v iq1_ua` |
+| `trim_steps` | DC: all 16 codes at 27 C | `trim_step_max_pct trim_step_min_pct trim_span_low_pct trim_span_high_pct` |
 | `startup` | transient: 10 us ramp of vdd, code 8, 2 pF | `t_settle_us vout_v idd_ua vref_peak_v` |
 | `startup_slow` | transient: 10 ms ramp | `vout_slow_v` |
 | `startup_dead` | transient: release of `vgp` from vdd with the supply up | `vout_dead_v t_release_us` |
@@ -67,7 +68,7 @@ Benches are plain ngspice decks in `benches/`, run by `signoff` at the corners o
 | `psrr` | AC from vdd to `vref` and to `vbg` | `psrr_1k_db psrr_core_1k_db` |
 | `kick` | transient: 100 fC into the 2 pF load | `err_1us_mv` |
 
-Every start-up run checks, before it prints any figure, that `vref` ended between 0.8325 and 0.9675 V and that Q1 carries at least 1 uA, so a part that stalls can't pass on its own final value. `t_settle_us` counts from the start of the ramp to the last time `vref` leaves 1% of its final value; idle current is taken from the settled transient.
+Every start-up run checks, before it prints any figure, that `vref` ended between 0.8325 and 0.9675 V and that the npn conduct (`vx - va` of at least 50 mV), so a part that stalls can't pass on its own final value. `t_settle_us` counts from the start of the ramp to the last time `vref` leaves 1% of its final value; idle current is taken from the settled transient.
 
 The layout rules LU.b (N+ within 20 um of a substrate tie) and the wide-metal spacing rules are judged by the kit's DRC deck, which `signoff`'s drc runs on every drawn cell. The project writes no second checker of them. No cell is drawn yet.
 
