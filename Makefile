@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/bgr.toml
 
-.PHONY: all units sim test cases signoff npn-sweep trim-table dead-start mc-300 clean
+.PHONY: all units sim test cases tc-corners signoff npn-sweep trim-table dead-start mc-300 clean
 
 all: units
 
@@ -10,16 +10,25 @@ units:
 	mkdir -p build
 	python3 spice/gen_units.py > build/bgr_units.spice
 	cmp build/bgr_units.spice spice/bgr_units.spice
+	python3 sim/gen_nodeset.py --check
+	cmp build/nodeset/out/op_nodeset.inc benches/op_nodeset.inc
+	cmp build/nodeset/out/op_nodeset_cells.inc benches/op_nodeset_cells.inc
 
 # whole reference at typical: vref, supply current, start-up time, trimmed TC
 sim: units
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 0 --at temp=27
 	$(SIGNOFF) sim $(CONFIG) trim_tc --corner tt --samples 0 --at vdd=3.3
 
-test: units cases signoff
+test: units cases tc-corners signoff
 
 cases:
 	bash tests/run_cases.sh
+
+# trim_tc at the ss and ff process corners with its trim at 27 C, outside signoff, which runs
+# those corners at -40 and 125 C only (see signoff/pending); prints the figures, judges none
+TC_CORNERS := ss/2.7 ss/3.3 ss/3.6 ff/2.7 ff/3.3 ff/3.6
+tc-corners: units
+	printf '%s\n' $(TC_CORNERS) | tr / ' ' | xargs -P 6 -n 2 bash sim/run.sh benches/trim_tc.sp
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

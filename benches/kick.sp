@@ -41,9 +41,10 @@ Xw_adc vref 0 cparasitic c=200f
 Ikick 0 vref pulse(0 10u 5u 1n 1n 9n 1)
 
 * The core also balances with no current, and at ss, 27 C the solver lands on a dead state
-* unless the amplifier nodes start near their working levels as well.
-.nodeset v(xref.vgp)={vdd-1.1} v(xref.va)=0.7 v(xref.vsel)=0.7 v(xref.vsa)=0.7
-.nodeset v(xref.vbg)=0.9 v(vref)=0.9
+* unless the amplifier nodes start near their working levels as well: every net starts from its
+* level in a settled power-up at tt (typed out by sim/gen_nodeset.py).
+.include op_nodeset.inc
+.nodeset v(vref)=0.9
 
 .control
 * An operating point that Newton, gmin and source stepping can't find falls back to a transient

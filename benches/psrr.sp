@@ -21,9 +21,10 @@ Rtrim0 trim0 0 1k
 
 Xref vdd 0 trim0 trim1 trim2 trim3 vref bgr_top
 
-* The core also balances with no current at all. Starting the gate line near its working
-* level keeps the operating point off that state.
-.nodeset v(xref.vgp)={vdd-1.1}
+* The core also balances with no current at all. Every net starts Newton from its level in a
+* settled power-up at tt (typed out by sim/gen_nodeset.py), which keeps it off that state.
+.include op_nodeset.inc
+.nodeset v(vref)=0.9
 
 .control
 set num_threads=1

@@ -33,9 +33,9 @@ Xcore vdd 0 vgp va tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + tap14 tap15 vbg vx ib_ota ib_buf bgr_core
 Xtrim vdd 0 trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + tap11 tap12 tap13 tap14 tap15 va vsel vsa bgr_trim
-Xota vdd 0 vsel vsa vgp ib_ota bgr_ota
+Xota vdd 0 vsel vsa vgp ib_ota run bgr_ota
 Xbuf vdd 0 vbg loop_sense loop_drive ib_buf bgr_buffer
-Xstart vdd 0 vgp vx va bgr_startup
+Xstart vdd 0 vgp vx va run bgr_startup
 
 * WIRE LOADS OF THE TOP LEVEL
 Xw_vgp vgp 0 cparasitic c=30f
@@ -46,14 +46,17 @@ Xw_vsa vsa 0 cparasitic c=10f
 Xw_va va 0 cparasitic c=15f
 Xw_ibota ib_ota 0 cparasitic c=10f
 Xw_ibbuf ib_buf 0 cparasitic c=15f
+Xw_run run 0 cparasitic c=15f
 
 * ADC REFERENCE INPUT AND ITS ROUTING
 Cadc loop_drive 0 2p
 Xw_adc loop_drive 0 cparasitic c=200f
 
 * The core also balances with no current, and at ss, 27 C the solver lands on a dead state
-* unless the amplifier nodes start near their working levels as well.
-.nodeset v(vgp)={vdd-1.1} v(va)=0.7 v(vsel)=0.7 v(vsa)=0.7 v(vbg)=0.9
+* unless the amplifier nodes start near their working levels as well: every net inside the blocks
+* starts from its level in a settled power-up at tt (typed out by sim/gen_nodeset.py).
+.include op_nodeset_cells.inc
+.nodeset v(run)={vdd} v(vgp)={vdd-1.1} v(va)=0.7 v(vsel)=0.7 v(vsa)=0.7 v(vbg)=0.9
 .nodeset v(loop_drive)=0.9 v(loop_sense)=0.9
 
 .control

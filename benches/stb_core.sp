@@ -37,9 +37,9 @@ Xcore vdd 0 loop_sense va tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap1
 + tap13 tap14 tap15 vbg vx ib_ota ib_buf bgr_core
 Xtrim vdd 0 trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + tap11 tap12 tap13 tap14 tap15 va vsel vsa bgr_trim
-Xota vdd 0 vsel vsa loop_drive ib_ota bgr_ota
+Xota vdd 0 vsel vsa loop_drive ib_ota run bgr_ota
 Xbuf vdd 0 vbg vref vref ib_buf bgr_buffer
-Xstart vdd 0 loop_sense vx va bgr_startup
+Xstart vdd 0 loop_sense vx va run bgr_startup
 
 * WIRE LOADS OF THE TOP LEVEL
 Xw_vgp loop_sense 0 cparasitic c=30f
@@ -50,19 +50,16 @@ Xw_vsa vsa 0 cparasitic c=10f
 Xw_va va 0 cparasitic c=15f
 Xw_ibota ib_ota 0 cparasitic c=10f
 Xw_ibbuf ib_buf 0 cparasitic c=15f
+Xw_run run 0 cparasitic c=15f
 
 * STARTING POINT
-* The core also balances with no current. With the loop and the core's bias nodes alone set
-* here, the operating point still failed at ff, 3.6 V, -40 C; the amplifier's own nodes and
-* the core's mirror drains are set near their working levels as well.
+* The core also balances with no current. Every net inside the blocks starts Newton from its
+* level in a settled power-up at tt (typed out by sim/gen_nodeset.py); the nets of this level
+* are set here.
+.include op_nodeset_cells.inc
 .nodeset v(loop_sense)={vdd-1.0} v(loop_drive)={vdd-1.0} v(va)=0.68 v(vsel)=0.68 v(vsa)=0.68
 .nodeset v(vbg)=0.9 v(vref)=0.9 v(ib_ota)={vdd-1.0} v(ib_buf)={vdd-1.0} v(vx)=1.05
-.nodeset v(xota.x1)={vdd-0.65} v(xota.x2)={vdd-1.05} v(xota.so)={vdd-0.12} v(xota.sc)={vdd-0.35}
-.nodeset v(xota.vpc)={vdd-1.3} v(xota.pt)={vdd-1.0} v(xota.tail)=1.35 v(xota.f1)=0.5 v(xota.f2)=0.5
-.nodeset v(xota.vbn)=0.95 v(xota.vbc)=1.3
-.nodeset v(xcore.p1)={vdd-0.6} v(xcore.p2)={vdd-0.6} v(xcore.p3)={vdd-0.6} v(xcore.p4)={vdd-0.6}
-.nodeset v(xcore.vb)=0.72 v(xcore.vc)=0.66 v(xcore.vcn)=1.78 v(xcore.qo)=0.83 v(xcore.qb)=0.83
-.nodeset v(xstart.en)=0
+.nodeset v(run)={vdd}
 
 .control
 set num_threads=1

@@ -16,8 +16,10 @@ Rt3 s3 trim3 1k
 
 Xref vdd 0 trim0 trim1 trim2 trim3 vref bgr_top
 
-* The core also balances with no current; start the gate line near its working level.
-.nodeset v(xref.vgp)={vdd-1.1} v(xref.va)=0.67 v(xref.vbg)=0.9 v(vref)=0.9
+* The core also balances with no current. Every net starts Newton from its level in a settled
+* power-up at tt (typed out by sim/gen_nodeset.py).
+.include op_nodeset.inc
+.nodeset v(vref)=0.9
 
 .control
 set num_threads=1

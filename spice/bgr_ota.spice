@@ -1,6 +1,6 @@
 * maypole-ref core loop amplifier
 
-.subckt bgr_ota vdd vss inp inn out ib
+.subckt bgr_ota vdd vss inp inn out ib run
 
 * BIAS
 * ib is a PTAT sink in the core, 2.7 uA at 27 C; every current below scales with it.
@@ -83,6 +83,11 @@ XMBC1 vpc vpc mb1 vdd sg13_hv_pmos w=1u l=10u ng=1        ; 1/20 at 0.4 uA, VSG 
 XMBC2 mb1 vpc vdd vdd sg13_hv_pmos w=1u l=10u ng=1
 XMNBCa vpc vbn nbc1 vss sg13_hv_nmos w=1u l=9.6u ng=1     ; 0.4 uA
 XMNBCb nbc1 vbn vss vss sg13_hv_nmos w=1u l=9.6u ng=1
+
+* START-UP HOLD
+* run low (start-up active) ties x1 to vdd and cuts the pull-up on out off, so that no offset
+* can source current against the start-up's pull-down; at run = vdd the switch is off.
+XMH x1 run vdd vdd sg13_hv_pmos w=2u l=1u ng=1           ; 2/1 overrides the 0.68 uA fold branch
 
 * COMPENSATION
 * With beta about 0.6: UGF = beta gm1 / (2 pi Cc) = 0.5 MHz for Cc = 6.5 pF;

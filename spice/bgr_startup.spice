@@ -1,6 +1,6 @@
 * maypole-ref start-up
 
-.subckt bgr_startup vdd vss vgp vx va
+.subckt bgr_startup vdd vss vgp vx va run
 
 * ALWAYS-ON BIAS
 * gates at ground, 8 x 0.5/10 in series: about 0.3 uA at tt and under 1 uA at ff, 3.6 V, -40 C;
@@ -37,4 +37,11 @@ XMNB en na vss vss sg13_hv_nmos w=2u l=4u
 * and still little enough that vref does not follow vdd during the ramp
 XMSW vgp en pd vss sg13_hv_nmos w=4u l=1u
 XMPD pd nd vss vss sg13_hv_nmos w=8u l=4u
+
+* OTA HOLD
+* run is low while the pull-down is on and holds the core OTA's output stage off, so that no
+* offset of the OTA can source current against the pull-down; both let go on the same edge.
+* Long devices: en rests near ts while active, and the crossing current stays under 0.1 uA.
+XMIP run en vdd vdd sg13_hv_pmos w=0.5u l=4u
+XMIN run en vss vss sg13_hv_nmos w=0.5u l=4u
 .ends bgr_startup
