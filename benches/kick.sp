@@ -48,8 +48,9 @@ Ikick 0 vref pulse(0 10u 5u 1n 1n 9n 1)
 
 .control
 * An operating point that Newton, gmin and source stepping can't find falls back to a transient
-* from a dead circuit with the supply up; 300 us lets the start-up and both loops settle.
-optran 1 1 1 100n 300u 0
+* with the supply ramped over 10 us, as in startup; 300 us lets the start-up and both loops
+* settle. With the supply switched on at once, that transient stopped on "Timestep too small".
+optran 1 1 1 100n 300u 10u
 set num_threads=1
 
 * OPERATING POINT

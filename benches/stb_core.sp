@@ -63,6 +63,10 @@ Xw_run run 0 cparasitic c=15f
 
 .control
 set num_threads=1
+* An operating point that Newton, gmin and source stepping can't find falls back to a transient
+* with the supply ramped over 10 us, as in startup; 300 us lets the start-up and both loops
+* settle.
+optran 1 1 1 100n 300u 10u
 * The dominant pole sits near 50 Hz, and loopgain.ctl wants a real gain at its first point.
 set loop_fstart = 1
 set loop_fstop = 100meg

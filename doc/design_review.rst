@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed against the specification and the locked rows before design work, and a
-second set of cases was raised later against the plan. Every case below was worked by hand from
-the kit's model cards; the right-hand column names the row, bench or make target that now covers
-it. Rows are those of ``signoff/bgr.toml`` and its locked include.
+Each finding of the design review of the plan, and each case of the second review, is listed
+below with its severity, the fix or the reason for none, and the row, bench or make target that
+covers it. Rows are those of ``signoff/bgr.toml`` and its locked include; a figure quoted here
+names the run that made it.
 
 Serious findings
 ----------------
@@ -92,8 +92,10 @@ Minor findings
      - Row ``tc``.
    * - An unlimited pull-down drives ``vref`` toward vdd during the ramp.
      - minor
-     - The pull-down is a mirror of the start-up leak current.
-     - ``startup`` prints ``vref_peak_v``.
+     - The pull-down is a mirror of the start-up leak current. Still open: ``vref`` peaks at
+       2.2 to 3.1 V for about 1 us after the start-up lets go, because the OTA's output stage
+       comes back from its hold later than its output sink (``doc/notes/core-startup.md``).
+     - ``startup`` prints ``vref_peak_v``; no row bounds it.
    * - A trim pin at a middle level draws crowbar current.
      - minor
      - Weak pulls give code 8 when the pins are open; pins are driven rail to rail.
@@ -106,6 +108,16 @@ Minor findings
      - minor
      - The model is not built yet.
      - Row ``model`` (pending).
+   * - VBE at 125 C is 0.58 V, not 0.51 V; the core loop's feedback factor follows the selected
+       tap and moves about 8% with the code.
+     - minor
+     - Headroom taken at 0.58 V; the core loop is judged at codes 0, 8 and 15.
+     - ``stb_core`` (codes 0, 8 and 15); rows ``pm_core``, ``fz_core``, ``fnd_core``.
+   * - Budgets that close as planned: supply current, CI time, area.
+     - minor
+     - Supply current is a row; CI time is stated in the README from the CI run; no cell is drawn
+       yet, so area is not known.
+     - Row ``idd``; ``bash .ci/run``.
 
 Second review cases
 -------------------
@@ -120,9 +132,13 @@ Second review cases
      - Test or run
    * - The core OTA overpowers the limited pull-down and holds the npn-off state.
      - serious
-     - The OTA's only pull-up on ``vgp`` is a PMOS stage whose source limiter and bias come from
-       the npn bias current, so it is off while the npn are off and wakes with them.
-     - Rows ``startup_dead``, ``startup_dead_mc``.
+     - Held for the plan: before the fix, every release from the zero-current state stalled
+       (``vref`` 0.45 to 0.70 V, ``vx - va`` within 10 mV of zero; first full signoff run). The
+       start-up now drives ``run``, the inverse of its pull-down enable, and while it is low the
+       OTA's Miller node is tied to vdd, so the OTA cannot pull ``vgp`` up; both let go together.
+       The OTA's ``vbn`` leg runs at 2.7 uA so that its bias is up when it is let go.
+     - Rows ``startup_dead``, ``startup_dead_mc``, ``startup``, ``startup_mc``;
+       ``make dead-start``; ``doc/notes/core-startup.md``.
    * - A sample stalled at the wrong level passes ``startup_mc`` on its own final value.
      - serious
      - Every start-up run checks the final ``vref`` (0.8325 to 0.9675 V) and that the npn conduct

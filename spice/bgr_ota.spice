@@ -4,15 +4,17 @@
 
 * BIAS
 * ib is a PTAT sink in the core, 2.7 uA at 27 C; every current below scales with it.
+* vbn carries about 4 pF of sink gates. At 0.68 uA it took 5 us to come up after the start-up
+* let go, and the core overshot and collapsed at -40 C; at 2.7 uA it takes about 1.5 us.
 XMB0a ib ib vdd vdd sg13_hv_pmos w=8u l=10u ng=1          ; diode, 1.35 uA, VSG about 1.0 V
 XMB0b ib ib vdd vdd sg13_hv_pmos w=8u l=10u ng=1
-XMPB1 vbn ib vdd vdd sg13_hv_pmos w=4u l=10u ng=1         ; 0.68 uA into the sink diode
+XMPB1 vbn ib vdd vdd sg13_hv_pmos w=16u l=10u ng=1        ; 2.7 uA: vbn's 4 pF up in 1.5 us
 XMPB2 vbc ib vdd vdd sg13_hv_pmos w=2u l=10u ng=1         ; 0.34 uA into the cascode bias
-XMNBa vbn vbn nb1 vss sg13_hv_nmos w=4u l=9.6u ng=1       ; sink diode, 4/48 as a stack
-XMNBb nb1 vbn nb2 vss sg13_hv_nmos w=4u l=9.6u ng=1
-XMNBc nb2 vbn nb3 vss sg13_hv_nmos w=4u l=9.6u ng=1
-XMNBd nb3 vbn nb4 vss sg13_hv_nmos w=4u l=9.6u ng=1
-XMNBe nb4 vbn vss vss sg13_hv_nmos w=4u l=9.6u ng=1
+XMNBa vbn vbn nb1 vss sg13_hv_nmos w=16u l=9.6u ng=1      ; sink diode, 16/48 as a stack
+XMNBb nb1 vbn nb2 vss sg13_hv_nmos w=16u l=9.6u ng=1
+XMNBc nb2 vbn nb3 vss sg13_hv_nmos w=16u l=9.6u ng=1
+XMNBd nb3 vbn nb4 vss sg13_hv_nmos w=16u l=9.6u ng=1
+XMNBe nb4 vbn vss vss sg13_hv_nmos w=16u l=9.6u ng=1
 
 * The tail is mirrored from vbn, not from ib. Taken from ib, it came up before the 3 pF on vbn
 * and pumped both fold nodes up to the tail during power-up, which stalled the loop for 10 us.
@@ -70,19 +72,9 @@ XMP2 x1 x2 vdd vdd sg13_hv_pmos w=3u l=9u ng=1
 * OUTPUT STAGE
 * PMOS common source from vdd: x1 is held by the PMOS mirror and the Miller loop holds out to
 * x1, so vgp follows vdd (within 0.3% at 1 kHz) and the core mirror keeps its VSG.
-XMO so x1 vdd vdd sg13_hv_pmos w=160u l=1u ng=16          ; 4.3 uA, gm2 about 92 uS
-XMNOa out vbn no1 vss sg13_hv_nmos w=10.8u l=9.6u ng=1     ; sink, 6.75x the diode, 10.8/19.2
+XMO out x1 vdd vdd sg13_hv_pmos w=160u l=1u ng=16         ; 4.3 uA, gm2 about 92 uS
+XMNOa out vbn no1 vss sg13_hv_nmos w=10.8u l=9.6u ng=1     ; sink 4.6 uA, 10.8/19.2
 XMNOb no1 vbn vss vss sg13_hv_nmos w=10.8u l=9.6u ng=1
-* Two cascodes limit the pull-up while the bias is not all there. The first takes its gate
-* from ib and cuts off at once when the core's npn current dips. The second takes vpc from the
-* vbn leg and stays off until vbn, which carries about 4 pF, has charged. With either one
-* alone the OTA held vgp up against the start-up pull-down in part of the power-up.
-XMLC1 sc ib so vdd sg13_hv_pmos w=8u l=1u ng=1            ; 4.5 uA at 0.2 V overdrive
-XMLC2 out vpc sc vdd sg13_hv_pmos w=8u l=1u ng=1
-XMBC1 vpc vpc mb1 vdd sg13_hv_pmos w=1u l=10u ng=1        ; 1/20 at 0.4 uA, VSG about 1.4 V
-XMBC2 mb1 vpc vdd vdd sg13_hv_pmos w=1u l=10u ng=1
-XMNBCa vpc vbn nbc1 vss sg13_hv_nmos w=1u l=9.6u ng=1     ; 0.4 uA
-XMNBCb nbc1 vbn vss vss sg13_hv_nmos w=1u l=9.6u ng=1
 
 * START-UP HOLD
 * run low (start-up active) ties x1 to vdd and cuts the pull-up on out off, so that no offset

@@ -17,7 +17,34 @@ maypole-ref is a buffered 0.900 V bandgap reference on IHP SG13G2 for 2 pF ADC r
 
 ## Results
 
-RESULTS_TABLE
+Figures of the schematic netlists (no cell is drawn or extracted yet) from `signoff run signoff/bgr.toml` as `make test` runs it, unless a row names `make tc-corners`. Corners: tt 3.3 V; ss_cold ss, 2.7 V, wcs resistors, capacitors and npn; ff_hot ff, 3.6 V, bcs. Open rows are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | Result | State |
+|---|---|---|---|
+| `vout_typ` | 0.8865 to 0.9135 V at tt, 27 C | 0.9010 V | met |
+| `vout_corners` | 0.8325 to 0.9675 V | 0.8924 to 0.9057 V | met |
+| `tc` | at most 60 ppm/C after one trim at 27 C | tt 14.6 to 15.0; ss 20.3 to 20.6 and ff 38.0 to 38.9 (`make tc-corners`) | open: signoff refuses the ss and ff runs |
+| `tc_mc` | at most 80 ppm/C, 30 samples | 11.0 to 45.3 | met |
+| `vout_low`, `vout_high` | 0.8865 to 0.9135 V after trim | tt 0.8987 to 0.9011 V; ss and ff 0.8924 to 0.8986 V (`make tc-corners`) | open: as `tc` |
+| `vout_low_mc`, `vout_high_mc` | 0.8865 to 0.9135 V, 30 samples | 0.8918 to 0.9035 V | met |
+| `vout_untrimmed` (stretch) | reported | 0.8645 to 0.9244 V over 30 samples | reported |
+| `pm_buffer` | at least 60 deg | 65.9 to 74.5 deg in 7 of 9 runs | open: no operating point at -40 C, ss and ff |
+| `pm_core` | at least 55 deg | 56.2 to 74.9 deg, codes 0, 8, 15 | open: one run without a value |
+| `startup` | at most 20 us | tt 15.7 to 18.5 us, ff 13.5 to 17.7 us, ss 20.8 to 24.0 us | missed at ss |
+| `startup_mc` | at most 20 us, 8 samples at -40 and 125 C | 15.3 to 19.6 us | met |
+| `psrr` | at least 50 dB at 1 kHz | 62.0 to 68.8 dB | met |
+| `idd` | at most 200 uA at tt, 27 C | 127.9 uA | met |
+| `model` | within 1.5 mV | no model yet | open |
+| `gbw_buffer` (stretch) | at least 10 MHz | 10.2 to 13.5 MHz in 7 of 9 runs | reported |
+| `kick` (stretch) | at most 0.1 mV after 1 us | below 0.1 uV at tt and ff; no operating point at ss | reported |
+| `trim_step_max`, `trim_monotonic` | steps 0.1 to 0.9% | 0.78 to 0.87% | met |
+| `trim_span_low`, `trim_span_high` | at least 6% | 6.16 to 6.23% | met |
+| `startup_slow` | 0.8325 to 0.9675 V after a 10 ms ramp | 0.892 to 0.906 V in 7 of 9 runs | open: two runs stop at -40 C |
+| `startup_dead`, `startup_dead_mc` | 0.8325 to 0.9675 V after release from zero current | 0.878 to 0.912 V | met |
+| `fz_buffer`, `fnd_buffer` | 2.5 to 3.5; at least 3.5 | 2.66 to 3.08; 4.19 to 4.65 in 7 of 9 runs | open: as `pm_buffer` |
+| `fz_core`, `fnd_core` | 2.5 to 3.5; at least 4.5 | 2.70 to 5.92; 5.89 to 9.94 | `fz_core` missed |
+
+The rows from `trim_step_max` on are the project's own (`signoff/bgr.toml`). A whole `bash .ci/run` takes about 6 minutes on 8 cores.
 
 ## Running it
 
@@ -38,6 +65,7 @@ Design runs outside CI:
 | `make trim-table` | output at all 16 codes at 27 C, tt, 3.3 V |
 | `make dead-start` | release from the zero-current state at tt, -40, 27 and 125 C |
 | `make mc-300` | trim_tc over 300 mismatch samples (not yet recorded) |
+| `make tc-corners` | trim_tc at the ss and ff process corners, 2.7, 3.3 and 3.6 V, trimmed at 27 C, outside signoff (part of `make test`; see below) |
 
 ## Blocks
 
@@ -46,11 +74,11 @@ Design runs outside CI:
 | `bgr_top` | `vdd vss trim0 trim1 trim2 trim3 vref` | `spice/bgr_top.spice` |
 | `bgr_core` | `vdd vss vgp va tap0 … tap15 vbg vx ib_ota ib_buf` | `spice/bgr_core.spice`, resistor strings typed out by `spice/gen_units.py` into `spice/bgr_units.spice` |
 | `bgr_trim` | `vdd vss trim0 … trim3 tap0 … tap15 va vsel vsa` | `spice/bgr_trim.spice` |
-| `bgr_ota` | `vdd vss inp inn out ib` | `spice/bgr_ota.spice` |
+| `bgr_ota` | `vdd vss inp inn out ib run` | `spice/bgr_ota.spice` |
 | `bgr_buffer` | `vdd vss in fb out ib` | `spice/bgr_buffer.spice` |
-| `bgr_startup` | `vdd vss vgp vx va` | `spice/bgr_startup.spice` |
+| `bgr_startup` | `vdd vss vgp vx va run` | `spice/bgr_startup.spice` |
 
-`vsa` is `va` through a dummy path of the same four switches as the selected tap, so both OTA inputs see the same series resistance. The buffer's `fb` is its inverting input, tied to `vref` at the top level, which lets the stability bench break the loop there. Trim pins are CMOS inputs referred to vdd and are driven rail to rail; weak pulls give code 8 (1000b) when they are left open.
+`run` is the one port that the architecture's table does not have: the start-up drives it low while its pull-down is on, and the OTA's output stage is held off until it rises, so that no offset of the OTA can hold the core in the npn-off state (`doc/notes/core-startup.md`). `vsa` is `va` through a dummy path of the same four switches as the selected tap, so both OTA inputs see the same series resistance. The buffer's `fb` is its inverting input, tied to `vref` at the top level, which lets the stability bench break the loop there. Trim pins are CMOS inputs referred to vdd and are driven rail to rail; weak pulls give code 8 (1000b) when they are left open.
 
 ## Verification
 
@@ -67,6 +95,10 @@ Benches are plain ngspice decks in `benches/`, run by `signoff` at the corners o
 | `stb_core` | AC loop gain at `vgp`, codes 0, 8 and 15 | `pm_deg ugf_mhz fz_ratio fnd_ratio` |
 | `psrr` | AC from vdd to `vref` and to `vbg` | `psrr_1k_db psrr_core_1k_db` |
 | `kick` | transient: 100 fC into the 2 pF load | `err_1us_mv` |
+
+The DC and AC benches start Newton from `benches/op_nodeset.inc`, the nets of a settled power-up at 2.7 and 3.6 V written as straight lines in vdd, which `sim/gen_nodeset.py` types out and `make units` checks (`doc/notes/bench-operating-point.md`).
+
+`signoff` runs each corner at its own temperature, so at ss_cold and ff_hot it refuses `trim_tc`, which trims at 27 C as the specification asks and then sweeps -40 to 125 C itself. The rows `tc`, `vout_low` and `vout_high` at those two corners therefore stay in `signoff/pending` with a reason that starts with 'tool:', and `make tc-corners` runs the same deck at those process corners with ngspice (`sim/run.sh`) and prints its figures, which the pending rows quote.
 
 Every start-up run checks, before it prints any figure, that `vref` ended between 0.8325 and 0.9675 V and that the npn conduct (`vx - va` of at least 50 mV), so a part that stalls can't pass on its own final value. `t_settle_us` counts from the start of the ramp to the last time `vref` leaves 1% of its final value; idle current is taken from the settled transient.
 

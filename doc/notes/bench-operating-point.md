@@ -14,6 +14,12 @@ The DC benches (`trim_tc`, `trim_steps`) and the AC benches start from an operat
 - `trim_tc` finds the code nearest 0.900 V by a binary search of fresh operating points (five or six of them), refuses any point where Q1 carries less than 1 uA, and sweeps the temperature from 27 C up to 125 C and from 27 C down to -40 C at that code.
 - `trim_steps` solves all 16 codes at 27 C, for the step and span rows.
 
-Each fresh operating point with the project's OTA takes 10 to 40 s (gmin or source stepping), against about 2 s with a plain two-stage OTA of the same input pair. This sets most of CI's run time.
+Each fresh operating point with the project's OTA took 10 to 40 s (gmin or source stepping), against about 2 s with a plain two-stage OTA of the same input pair. In the first full signoff run, 17 of the 30 mismatch samples of `trim_tc` gave no value: Newton, gmin and source stepping failed, and the fallback transient stopped with "Timestep too small" on Q1.
+
+## Starting guesses from a settled power-up
+
+`sim/gen_nodeset.py` runs the 10 us power-up of `bgr_top` at tt, 27 C, at 2.7 and at 3.6 V, takes the last point of each and types out a `.nodeset` for every net of the blocks as a straight line in vdd through the two (`benches/op_nodeset.inc`; `op_nodeset_cells.inc` for the stability benches, which wire the blocks at their own top level). A first version took one point at 3.3 V and wrote the nets above half the supply from vdd down; after the OTA lost its limiter cascodes, Newton then failed at every code at tt, 2.7 V (third full signoff run), and with the fitted lines the same operating points converged at once (hand runs of codes 7, 8 and 11). The trim inverters' nets are left out: with them in, the guesses for code 8 were exactly wrong at code 7, and that operating point failed every method (hand run at tt). `make units` types the files again and compares them.
+
+With the guesses, plain Newton converged at once at every code, corner and sample of `trim_tc`: all 39 runs gave a value and none fell back to the transient, and the whole signoff run took 12 minutes instead of 30 (second full signoff run).
 
 A `save` line naming Q1's collector current, ahead of the first operating point, made that operating point fail outright at tt in `trim_tc` ("Transient op failed", trouble with an npn13G2), while the same deck without it converged at every code. The DC benches save everything now; the sweeps judge the npn by the sense voltage `vx - va` instead of the device current, which a sweep does not keep.

@@ -18,4 +18,27 @@ The pair is now 5/1 and 40/1 on a tail of 0.3 to 1 uA (eight 0.5/10 devices in s
 
 The sense now compares `va` with 0.9 of the sense string, so the start-up lets go only when Q1 carries about half its current, and its pull-down is four times the leak current (3 to 5 uA) instead of twice. `startup` at tt then settled in 31 to 43 us (signoff sim, tt, -40, 27 and 125 C). A pull-down of twelve times the leak current made it worse: the core and the start-up formed a relaxation oscillator and three of six runs ended away from the operating output.
 
-Still open: the OTA's first stage winds up during the ramp, while the start-up holds `vgp`, and recovers at about 0.07 V/us after release. The fix is for the start-up to hold the OTA's output stage off, and its Miller node at a safe level, until it lets go. That touches the OTA's ports and is not built yet.
+The OTA's first stage still wound up during the ramp, while the start-up held `vgp`, and recovered at about 0.07 V/us after release.
+
+## The OTA held the npn-off state against the pull-down
+
+A release from the zero-current state with the supply up (`startup_dead`) stalled in every run of the first full signoff run: `vref` 0.60 V at tt, 27 C, 0.45 V at 125 C and 0.70 V at -40 C, with `vx - va` within 10 mV of zero. The OTA was biased by the partial core current and, seeing only its offset, sourced more current into `vgp` than the 3 to 5 uA pull-down could sink. Its two limiter cascodes on the pull-up, gated from `ib` and from a slow bias leg, did not stop it.
+
+The start-up now has an output `run`, the inverse of its pull-down enable, and the OTA a port of the same name. While `run` is low, a 2/1 PMOS ties the OTA's Miller node `x1` to vdd, so its output stage cannot pull `vgp` up; both let go on the same edge. With that alone, `startup_dead` reached the operating output at 27 and 125 C in every run, samples included, but at -40 C the core, the start-up and the OTA formed a relaxation oscillator, in the dead release and in the 10 us ramp alike (`vref` swinging between 0.05 and 2.7 V; hand run of the failed signoff run with more nets saved).
+
+## The OTA's bias came up after the release
+
+The saved nets showed the order of events at tt, 27 C: the start-up let go at 13 us with `vref` already at 0.89 V, but the OTA's `vbn`, which carries about 4 pF of sink gates and was charged by 0.68 uA, was at 0.14 V and took another 3 us to come up. Until then nothing could pull `x1` down, and when `vbn` rose, the output sink pulled `vgp` down before the first stage could turn the output stage on. The core then overshot, and at -40 C the OTA's late, strong pull-up threw it back into the zero-current state.
+
+Two changes, each tried in a copy of the project with `signoff sim ... startup startup_dead --corner tt` at -40, 27 and 125 C:
+
+| Change | `startup` at -40 / 27 / 125 C | `startup_dead` at -40 C |
+|---|---|---|
+| hold alone | oscillates / 24.9 us / 23.6 us | oscillates |
+| hold, output sink also cut while held | stalls at zero at -40 C | stalls |
+| hold, limiter cascodes removed | 17.8 / 18.3 / 21.9 us | 11.1 us after release |
+| hold, limiters removed, `vbn` leg at 2.7 uA (as built) | 15.7 / 15.9 / 18.6 us | 8.7 us after release |
+
+The limiter cascodes are gone: the hold now does what they were for, and the one gated from the slow bias leg delayed the OTA's pull-up after the release. The `vbn` leg runs at 2.7 uA with a diode four times wider, so every mirror keeps its ratio.
+
+Still open: `vref` peaks at 2.6 to 2.8 V for about 1 us in the 10 us ramp (`vref_peak_v`), because `x1` is released from vdd and must come down about 0.6 V through Cc before the output stage conducts, while the output sink is already pulling `vgp` down. Holding `x1` nearer its working level, or bringing the output sink up after the first stage, are the candidates.
