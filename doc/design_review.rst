@@ -93,7 +93,7 @@ Minor findings
    * - An unlimited pull-down drives ``vref`` toward vdd during the ramp.
      - minor
      - The pull-down is a mirror of the start-up leak current. Still open: ``vref`` peaks at
-       2.2 to 3.1 V for about 1 us after the start-up lets go, because the OTA's output stage
+       2.2 to 2.9 V for about 1 us after the start-up lets go, because the OTA's output stage
        comes back from its hold later than its output sink (``doc/notes/core-startup.md``).
      - ``startup`` prints ``vref_peak_v``; no row bounds it.
    * - A trim pin at a middle level draws crowbar current.

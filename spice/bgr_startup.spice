@@ -33,10 +33,11 @@ XMNA na na vss vss sg13_hv_nmos w=2u l=4u
 XMNB en na vss vss sg13_hv_nmos w=2u l=4u
 
 * LIMITED PULL-DOWN
-* four times the leak current, 3 to 5 uA: more than the OTA can source while its npn bias is low,
-* and still little enough that vref does not follow vdd during the ramp
+* twelve times the leak current. At four times, vgp fell at only 0.1 V/us (ss, 27 C) and the
+* start-up took 22.5 us; at twelve it takes 10 to 16 us over the corners. The OTA's pull-up is
+* held off meanwhile, so the pull-down need not be larger than what the OTA can source.
 XMSW vgp en pd vss sg13_hv_nmos w=4u l=1u
-XMPD pd nd vss vss sg13_hv_nmos w=8u l=4u
+XMPD pd nd vss vss sg13_hv_nmos w=24u l=4u
 
 * OTA HOLD
 * run is low while the pull-down is on and holds the core OTA's output stage off, so that no

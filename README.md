@@ -28,21 +28,22 @@ Figures of the schematic netlists (no cell is drawn or extracted yet) from `sign
 | `vout_low`, `vout_high` | 0.8865 to 0.9135 V after trim | tt 0.8987 to 0.9011 V; ss and ff 0.8924 to 0.8986 V (`make tc-corners`) | open: as `tc` |
 | `vout_low_mc`, `vout_high_mc` | 0.8865 to 0.9135 V, 30 samples | 0.8918 to 0.9035 V | met |
 | `vout_untrimmed` (stretch) | reported | 0.8645 to 0.9244 V over 30 samples | reported |
-| `pm_buffer` | at least 60 deg | 65.9 to 74.5 deg in 7 of 9 runs | open: no operating point at -40 C, ss and ff |
-| `pm_core` | at least 55 deg | 56.2 to 74.9 deg, codes 0, 8, 15 | open: one run without a value |
-| `startup` | at most 20 us | tt 15.7 to 18.5 us, ff 13.5 to 17.7 us, ss 20.8 to 24.0 us | missed at ss |
-| `startup_mc` | at most 20 us, 8 samples at -40 and 125 C | 15.3 to 19.6 us | met |
-| `psrr` | at least 50 dB at 1 kHz | 62.0 to 68.8 dB | met |
+| `pm_buffer` | at least 60 deg | 65.0 to 74.5 deg in 8 of 9 runs | open: ss_cold, 125 C refused (operating point at 0.83 V) |
+| `pm_core` | at least 55 deg | 56.2 to 74.9 deg, codes 0, 8, 15, in 7 of 9 runs | open: no operating point at ss_cold, -40 and 125 C |
+| `startup` | at most 20 us | tt 11.4 to 15.2 us, ss 14.4 to 16.3 us, ff 10.4 to 14.2 us | met |
+| `startup_mc` | at most 20 us, 8 samples at -40 and 125 C | 11.4 to 15.2 us in 15 of 16 samples | open: one sample stops on Timestep too small |
+| `psrr` | at least 50 dB at 1 kHz | 62.0 to 68.8 dB in 7 of 9 runs; 6.9 dB at ss_cold, 125 C | open: see `signoff/pending` |
 | `idd` | at most 200 uA at tt, 27 C | 127.9 uA | met |
 | `model` | within 1.5 mV | no model yet | open |
-| `gbw_buffer` (stretch) | at least 10 MHz | 10.2 to 13.5 MHz in 7 of 9 runs | reported |
+| `gbw_buffer` (stretch) | at least 10 MHz | 10.2 to 13.5 MHz in 8 of 9 runs | reported |
 | `kick` (stretch) | at most 0.1 mV after 1 us | below 0.1 uV at tt and ff; no operating point at ss | reported |
 | `trim_step_max`, `trim_monotonic` | steps 0.1 to 0.9% | 0.78 to 0.87% | met |
 | `trim_span_low`, `trim_span_high` | at least 6% | 6.16 to 6.23% | met |
-| `startup_slow` | 0.8325 to 0.9675 V after a 10 ms ramp | 0.892 to 0.906 V in 7 of 9 runs | open: two runs stop at -40 C |
+| `startup_slow` | 0.8325 to 0.9675 V after a 10 ms ramp | 0.892 to 0.906 V in 7 of 9 runs | open: two runs stop on Timestep too small at -40 C |
 | `startup_dead`, `startup_dead_mc` | 0.8325 to 0.9675 V after release from zero current | 0.878 to 0.912 V | met |
-| `fz_buffer`, `fnd_buffer` | 2.5 to 3.5; at least 3.5 | 2.66 to 3.08; 4.19 to 4.65 in 7 of 9 runs | open: as `pm_buffer` |
-| `fz_core`, `fnd_core` | 2.5 to 3.5; at least 4.5 | 2.70 to 5.92; 5.89 to 9.94 | `fz_core` missed |
+| `vref_peak_v` (printed, no row) | none | 2.19 to 2.87 V for about 1 us in the 10 us ramp | open in `doc/design_review.rst` |
+| `fz_buffer`, `fnd_buffer` | 2.5 to 3.5; at least 3.5 | 2.66 to 3.22; 4.19 to 4.65 in 8 of 9 runs | open: as `pm_buffer` |
+| `fz_core`, `fnd_core` | 2.5 to 3.5; at least 4.5 | 2.72 to 5.92; 5.89 to 9.78 in 7 of 9 runs | `fz_core` missed; as `pm_core` |
 
 The rows from `trim_step_max` on are the project's own (`signoff/bgr.toml`). A whole `bash .ci/run` takes about 6 minutes on 8 cores.
 

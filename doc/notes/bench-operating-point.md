@@ -23,3 +23,7 @@ Each fresh operating point with the project's OTA took 10 to 40 s (gmin or sourc
 With the guesses, plain Newton converged at once at every code, corner and sample of `trim_tc`: all 39 runs gave a value and none fell back to the transient, and the whole signoff run took 12 minutes instead of 30 (second full signoff run).
 
 A `save` line naming Q1's collector current, ahead of the first operating point, made that operating point fail outright at tt in `trim_tc` ("Transient op failed", trouble with an npn13G2), while the same deck without it converged at every code. The DC benches save everything now; the sweeps judge the npn by the sense voltage `vx - va` instead of the device current, which a sweep does not keep.
+
+## Still open
+
+The guesses are taken at 27 C. At -40 and 125 C a few operating points still fail from them, and the fallback transient then stops on "Timestep too small" with ngspice naming Q1's npn13G2 instance; in the fourth full signoff run that was `stb_core` at ss, -40 C, and `psrr` at ff, -40 C. The same message ends two 10 ms ramps at -40 C and one 10 us ramp of a mismatch sample, and it came at the same instant with reltol 1e-3, with trap integration and with gmin 1e-10 (hand runs of `startup_slow` at tt, -40 C). Which runs fail moves with small changes of the circuit, because each change moves the guesses. Twice the operating point landed with `vbg` at 0.83 V (`stb_buffer` and `stb_core` at ss, 125 C), which the benches refuse. A ramp of the supply in the fallback transient (`optran ... 10u`) replaced an abrupt one, which stopped the same way more often.

@@ -41,4 +41,8 @@ Two changes, each tried in a copy of the project with `signoff sim ... startup s
 
 The limiter cascodes are gone: the hold now does what they were for, and the one gated from the slow bias leg delayed the OTA's pull-up after the release. The `vbn` leg runs at 2.7 uA with a diode four times wider, so every mirror keeps its ratio.
 
-Still open: `vref` peaks at 2.6 to 2.8 V for about 1 us in the 10 us ramp (`vref_peak_v`), because `x1` is released from vdd and must come down about 0.6 V through Cc before the output stage conducts, while the output sink is already pulling `vgp` down. Holding `x1` nearer its working level, or bringing the output sink up after the first stage, are the candidates.
+## The pull-down was too weak at ss
+
+At ss, 27 C, `vgp` fell at only 0.1 V/us under the pull-down of four times the leak current, and six of the 22.5 us of `startup` went into that (hand run with more nets saved). Held off, the OTA no longer fights the pull-down, so it is now twelve times the leak current: `startup` took 10.4 to 16.3 us over the three corners and -40, 27 and 125 C, against 13.5 to 24.0 us at four times, and `vref_peak_v` did not grow (fourth full signoff run). Eight times gave 11.5 to 18.2 us.
+
+Still open: `vref` peaks at 2.2 to 2.9 V for about 1 us in the 10 us ramp (`vref_peak_v`), because `x1` is released from vdd and must come down about 0.6 V through Cc before the output stage conducts, while the output sink is already pulling `vgp` down. Holding `x1` nearer its working level, or bringing the output sink up after the first stage, are the candidates.
