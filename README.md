@@ -36,7 +36,7 @@ Figures of the schematic netlists (no cell is drawn or extracted yet) from `sign
 | `idd` | at most 200 uA at tt, 27 C | 127.9 uA | met |
 | `model` | within 1.5 mV | no model yet | open |
 | `gbw_buffer` (stretch) | at least 10 MHz | 10.2 to 13.5 MHz in 8 of 9 runs | reported |
-| `kick` (stretch) | at most 0.1 mV after 1 us | below 0.1 uV at tt and ff; no operating point at ss | reported |
+| `kick` (stretch) | at most 0.1 mV after 1 us | 0.2 uV or less at the three corners | reported |
 | `trim_step_max`, `trim_monotonic` | steps 0.1 to 0.9% | 0.78 to 0.87% | met |
 | `trim_span_low`, `trim_span_high` | at least 6% | 6.16 to 6.23% | met |
 | `startup_slow` | 0.8325 to 0.9675 V after a 10 ms ramp | 0.892 to 0.906 V in 7 of 9 runs | open: two runs stop on Timestep too small at -40 C |
@@ -45,7 +45,7 @@ Figures of the schematic netlists (no cell is drawn or extracted yet) from `sign
 | `fz_buffer`, `fnd_buffer` | 2.5 to 3.5; at least 3.5 | 2.66 to 3.22; 4.19 to 4.65 in 8 of 9 runs | open: as `pm_buffer` |
 | `fz_core`, `fnd_core` | 2.5 to 3.5; at least 4.5 | 2.72 to 5.92; 5.89 to 9.78 in 7 of 9 runs | `fz_core` missed; as `pm_core` |
 
-The rows from `trim_step_max` on are the project's own (`signoff/bgr.toml`). A whole `bash .ci/run` takes about 6 minutes on 8 cores.
+The rows from `trim_step_max` on are the project's own (`signoff/bgr.toml`). A whole `bash .ci/run` took 4 min 40 s on 8 cores from a clean clone.
 
 ## Running it
 
