@@ -37,7 +37,7 @@ Two changes, each tried in a copy of the project with `signoff sim ... startup s
 | hold alone | oscillates / 24.9 us / 23.6 us | oscillates |
 | hold, output sink also cut while held | stalls at zero at -40 C | stalls |
 | hold, limiter cascodes removed | 17.8 / 18.3 / 21.9 us | 11.1 us after release |
-| hold, limiters removed, `vbn` leg at 2.7 uA (as built) | 15.7 / 15.9 / 18.6 us | 8.7 us after release |
+| hold, limiters removed, `vbn` leg at 2.7 uA (as built, with the pull-down below at four times) | 15.7 / 15.9 / 18.6 us | 8.7 us after release |
 
 The limiter cascodes are gone: the hold now does what they were for, and the one gated from the slow bias leg delayed the OTA's pull-up after the release. The `vbn` leg runs at 2.7 uA with a diode four times wider, so every mirror keeps its ratio.
 
