@@ -57,22 +57,11 @@ set num_threads=1
 * The transient below solves its own operating point again, from the same nodesets.
 op
 
-* REFUSE A DEAD OR UNSETTLED REFERENCE
-let vref_dc = v(vref)
-let balance_mv = 1000*abs(v(vref) - v(xref.vbg))
-echo "operating point: vref $&vref_dc V, $&balance_mv mV off vbg"
-let working = 0
-if vref_dc > 0.8
-  if vref_dc < 1.0
-    if balance_mv < 5
-      let working = 1
-    end
-  end
-end
-if working = 0
-  echo "vref outside 0.8 to 1.0 V or off vbg by 5 mV or more, no figures printed"
-  quit 1
-end
+* REFUSE A STATE THAT IS NOT THE OPERATING ONE
+let op_vref = v(vref)
+let op_vbg = v(xref.vbg)
+let op_sense_mv = 1e3*(v(xref.vx) - v(xref.va))
+.include op_check.ctl
 
 * KICK RUN
 tran 1n 6.2u

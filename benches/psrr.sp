@@ -33,32 +33,11 @@ set num_threads=1
 * settle. With the supply switched on at once, that transient stopped on "Timestep too small".
 optran 1 1 1 100n 300u 10u
 op
-let vref_dc = 0
-let vbg_dc = 0
-let vref_dc = v(vref)
-let vbg_dc = v(xref.vbg)
-let sense_mv = 1e3*(v(xref.vx) - v(xref.va))
-let balance_mv = 1e3*abs(v(vref) - v(xref.vbg))
-echo "operating point: vref $&vref_dc V, vbg $&vbg_dc V, vx - va $&sense_mv mV"
-
 * REFUSE A STATE THAT IS NOT THE OPERATING ONE
-* No figure is printed unless vref is within the output window of any corner (0.8325 to
-* 0.9675 V), the npn conduct (vx - va at least 50 mV) and the buffer balances within 5 mV; the
-* exit code voids the run.
-let working = 0
-if vref_dc > 0.8325
-  if vref_dc < 0.9675
-    if sense_mv > 50
-      if balance_mv < 5
-        let working = 1
-      end
-    end
-  end
-end
-if working = 0
-  echo "not the operating point, no figures printed"
-  quit 1
-end
+let op_vref = v(vref)
+let op_vbg = v(xref.vbg)
+let op_sense_mv = 1e3*(v(xref.vx) - v(xref.va))
+.include op_check.ctl
 
 * SUPPLY TO OUTPUT AND CORE
 ac lin 1 1k 1k

@@ -14,7 +14,7 @@ Xref vdd 0 trim0 trim1 trim2 trim3 vref bgr_top
 
 .control
 set num_threads=1
-save v(vref) i(vdd) v(xref.vx) v(xref.va)
+save v(vref) i(vdd) v(xref.vx) v(xref.va) v(xref.vbg)
 tran 20n 100u 0 50n uic
 .include startup_check.ctl
 let settle_sig = v(vref)

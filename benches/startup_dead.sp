@@ -24,7 +24,7 @@ set num_threads=1
 * An operating point that Newton, gmin and source stepping can't find falls back to a 300 us
 * transient with the hold on.
 optran 1 1 1 100n 300u 0
-save v(vref) i(vdd) v(xref.vx) v(xref.va)
+save v(vref) i(vdd) v(xref.vx) v(xref.va) v(xref.vbg)
 tran 20n 120u 0 50n
 .include startup_check.ctl
 let settle_sig = v(vref)

@@ -14,7 +14,7 @@ Xref vdd 0 trim0 trim1 trim2 trim3 vref bgr_top
 
 .control
 set num_threads=1
-save v(vref) i(vdd) v(xref.vx) v(xref.va)
+save v(vref) i(vdd) v(xref.vx) v(xref.va) v(xref.vbg)
 * A 5 us step stopped on "Timestep too small" where the start-up lets go, at 1.37 V of vdd
 * (tt, 27 C); 1 us steps pass it.
 tran 1u 10.2m 0 1u uic

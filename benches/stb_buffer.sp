@@ -70,24 +70,11 @@ set num_threads=1
 * Every analysis below solves its own operating point again, from the same nodesets.
 op
 
-* REFUSE A DEAD OR UNSETTLED REFERENCE
-* No figure is printed unless vref came up and the buffer balances, and the exit code voids
-* the run.
-let vref_dc = v(loop_drive)
-let balance_mv = 1000*abs(v(loop_drive) - v(vbg))
-echo "operating point: vref $&vref_dc V, $&balance_mv mV off vbg"
-let working = 0
-if vref_dc > 0.8
-  if vref_dc < 1.0
-    if balance_mv < 5
-      let working = 1
-    end
-  end
-end
-if working = 0
-  echo "vref outside 0.8 to 1.0 V or off vbg by 5 mV or more, no figures printed"
-  quit 1
-end
+* REFUSE A STATE THAT IS NOT THE OPERATING ONE
+let op_vref = v(loop_drive)
+let op_vbg = v(vbg)
+let op_sense_mv = 1e3*(v(vx) - v(va))
+.include op_check.ctl
 
 * ZERO AND SECOND POLE FROM THE OPERATING POINT
 * fz = 1/(2 pi Cc (Rz - 1/gm2)) with Rz as the three units' small-signal resistance.

@@ -141,9 +141,12 @@ Second review cases
        ``make dead-start``; ``doc/notes/core-startup.md``.
    * - A sample stalled at the wrong level passes ``startup_mc`` on its own final value.
      - serious
-     - Every start-up run checks the final ``vref`` (0.8325 to 0.9675 V) and that the npn conduct
-       (``vx - va`` at least 50 mV, Q1 above about 1.8 uA) before it prints any figure.
-     - ``benches/startup_check.ctl`` in ``startup``, ``startup_slow``, ``startup_dead``.
+     - Every start-up run checks the final ``vref`` (0.8325 to 0.9675 V), that the npn conduct
+       (``vx - va`` at least 50 mV, Q1 above about 1.8 uA) and that the buffer balances within
+       5 mV before it prints any figure.
+     - ``benches/startup_check.ctl`` and ``benches/op_check.ctl`` in ``startup``,
+       ``startup_slow``, ``startup_dead``; tests ``tests/cases/startup_check_*`` and
+       ``tests/cases/op_check_*``.
    * - The 10 us ramp can start the core through Cc, hiding a dead start-up.
      - serious
      - Added a 10 ms ramp and a release from the zero-current state with the supply up.

@@ -91,11 +91,10 @@ def files(low, high):
         if not name.startswith("v(xref."):
             continue
         net = name[2:-1]
-        if "#" in net or ":" in net:
-            continue
         inner = net[len("xref."):]
-        # nets of the kit's device models (PSP, r3_cmc, vbic) are left to the solver
-        if inner.count(".") > 1 and inner.split(".")[1].startswith(("xm", "xq", "xr", "xc", "n.", "q.")):
+        # nets below a block's own nets (inside the kit's devices and the resistor strings)
+        # are left to the solver
+        if inner.count(".") > 1:
             continue
         # the trim inverters follow the code, which each bench sets for itself
         if inner.startswith("xtrim.bit"):

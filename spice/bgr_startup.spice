@@ -42,7 +42,7 @@ XMPD pd nd vss vss sg13_hv_nmos w=24u l=4u
 * OTA HOLD
 * run is low while the pull-down is on and holds the core OTA's output stage off, so that no
 * offset of the OTA can source current against the pull-down; both let go on the same edge.
-* Long devices: en rests near ts while active, and the crossing current stays under 0.1 uA.
+* Long devices keep the crossing current small while en sits between the rails.
 XMIP run en vdd vdd sg13_hv_pmos w=0.5u l=4u
 XMIN run en vss vss sg13_hv_nmos w=0.5u l=4u
 .ends bgr_startup

@@ -101,7 +101,7 @@ The DC and AC benches start Newton from `benches/op_nodeset.inc`, the nets of a 
 
 `signoff` runs each corner at its own temperature, so at ss_cold and ff_hot it refuses `trim_tc`, which trims at 27 C as the specification asks and then sweeps -40 to 125 C itself. The rows `tc`, `vout_low` and `vout_high` at those two corners therefore stay in `signoff/pending` with a reason that starts with 'tool:', and `make tc-corners` runs the same deck at those process corners with ngspice (`sim/run.sh`) and prints its figures, which the pending rows quote.
 
-Every start-up run checks, before it prints any figure, that `vref` ended between 0.8325 and 0.9675 V and that the npn conduct (`vx - va` of at least 50 mV), so a part that stalls can't pass on its own final value. `t_settle_us` counts from the start of the ramp to the last time `vref` leaves 1% of its final value; idle current is taken from the settled transient.
+Every start-up run checks, before it prints any figure, that `vref` ended between 0.8325 and 0.9675 V, that the npn conduct (`vx - va` of at least 50 mV) and that the buffer balances within 5 mV, so a part that stalls can't pass on its own final value. `psrr`, `kick` and `stb_buffer` apply the same check (`benches/op_check.ctl`) to their operating point. `t_settle_us` counts from the start of the ramp to the last time `vref` leaves 1% of its final value; idle current is taken from the settled transient.
 
 The layout rules LU.b (N+ within 20 um of a substrate tie) and the wide-metal spacing rules are judged by the kit's DRC deck, which `signoff`'s drc runs on every drawn cell. The project writes no second checker of them. No cell is drawn yet.
 
