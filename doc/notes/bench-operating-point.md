@@ -27,3 +27,9 @@ A `save` line naming Q1's collector current, ahead of the first operating point,
 ## Still open
 
 The guesses are taken at 27 C. At -40 and 125 C a few operating points still fail from them, and the fallback transient then stops on "Timestep too small" with ngspice naming Q1's npn13G2 instance; in the fourth full signoff run that was `stb_core` at ss, -40 C, and `psrr` at ff, -40 C. The same message ends two 10 ms ramps at -40 C and one 10 us ramp of a mismatch sample, and it came at the same instant with reltol 1e-3, with trap integration and with gmin 1e-10 (hand runs of `startup_slow` at tt, -40 C). Which runs fail moves with small changes of the circuit, because each change moves the guesses. Twice the operating point landed with `vbg` at 0.83 V (`stb_buffer` and `stb_core` at ss, 125 C), which the benches refuse. A ramp of the supply in the fallback transient (`optran ... 10u`) replaced an abrupt one, which stopped the same way more often.
+
+`psrr` at ss, 125 C reads 6.9 dB at `vref` against 67.8 dB at `vbg` in the same run. Its operating point came from the fallback transient, and it passes `op_check.ctl` (vref 0.9054 V, 0.56 mV off `vbg`, npn on), so the cause is not known: a buffer node left unsettled by the transient, or a real loss of the buffer's rejection at that corner. It stays on `signoff/pending`.
+
+## Benches that set their own temperature
+
+`trim_tc` and `trim_steps` set 27 C in their control blocks, where the specification trims. signoff runs ss_cold at -40 C and ff_hot at 125 C and refused both decks there ("the deck ran at 27 C"; second full signoff run). The project's own trim rows now say `at = {temp = 27}`, so signoff runs `trim_steps` at 27 C and the deck no longer sets it. The locked rows of `trim_tc` can't say so; they are on `signoff/pending` with a 'tool:' reason, and `make tc-corners` runs the deck at ss and ff outside signoff.
