@@ -45,7 +45,7 @@ Figures of the schematic netlists (no cell is drawn or extracted yet) from `sign
 | `fz_buffer`, `fnd_buffer` | 2.5 to 3.5; at least 3.5 | 2.66 to 3.22; 4.19 to 4.65 in 8 of 9 runs | open: as `pm_buffer` |
 | `fz_core`, `fnd_core` | 2.5 to 3.5; at least 4.5 | 2.72 to 5.92; 5.89 to 9.78 in 7 of 9 runs | `fz_core` missed; as `pm_core` |
 
-The rows from `trim_step_max` on are the project's own (`signoff/bgr.toml`). A whole `bash .ci/run` took 4 min 40 s on 8 cores from a clean clone.
+The rows from `trim_step_max` on are the project's own (`signoff/bgr.toml`). A whole `bash .ci/run` took 5 min 9 s on 8 cores from a clean clone.
 
 ## Running it
 
