@@ -19,13 +19,13 @@ sim: units
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 0 --at temp=27
 	$(SIGNOFF) sim $(CONFIG) trim_tc --corner tt --samples 0 --at vdd=3.3
 
-test: units cases tc-corners signoff
+test: units cases signoff
 
 cases:
 	bash tests/run_cases.sh
+	python3 tests/cases/ampfit_cases.py
 
-# trim_tc at the ss and ff process corners with its trim at 27 C, outside signoff, which runs
-# those corners at -40 and 125 C only (see signoff/pending); prints the figures, judges none
+# trim_tc at the ss and ff process corners with its trim at 27 C, as a design run
 TC_CORNERS := ss/2.7 ss/3.3 ss/3.6 ff/2.7 ff/3.3 ff/3.6
 tc-corners: units
 	printf '%s\n' $(TC_CORNERS) | tr / ' ' | xargs -P 6 -n 2 bash sim/run.sh benches/trim_tc.sp

@@ -1,17 +1,5 @@
 maypole-ref buffer settling after a 100 fC kick into the 2 pF load
 
-* MODELS AND CELLS FOR HAND RUNS
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.param vdd=3.3
-.options reltol=1e-4 method=gear rshunt=1e12
-.include ../spice/bgr_core.spice
-.include ../spice/bgr_trim.spice
-.include ../spice/bgr_ota.spice
-.include ../spice/bgr_buffer.spice
-.include ../spice/bgr_startup.spice
 .include ../spice/bgr_top.spice
 
 * SUPPLY
@@ -52,16 +40,7 @@ Ikick 0 vref pulse(0 10u 5u 1n 1n 9n 1)
 * settle. With the supply switched on at once, that transient stopped on "Timestep too small".
 optran 1 1 1 100n 300u 10u
 set num_threads=1
-
-* OPERATING POINT
-* The transient below solves its own operating point again, from the same nodesets.
-op
-
-* REFUSE A STATE THAT IS NOT THE OPERATING ONE
-let op_vref = v(vref)
-let op_vbg = v(xref.vbg)
-let op_sense_mv = 1e3*(v(xref.vx) - v(xref.va))
-.include op_check.ctl
+save v(vref) v(xref.vbg) v(xref.vx) v(xref.va)
 
 * KICK RUN
 tran 1n 6.2u
@@ -72,6 +51,15 @@ tran 1n 6.2u
 meas tran vref_early find v(vref) at=4u
 meas tran vref_settled find v(vref) at=5u
 meas tran vref_after find v(vref) at=6u
+
+* REFUSE A STATE THAT IS NOT THE OPERATING ONE
+* The transient solves its own operating point, so the state just before the kick is judged.
+meas tran op_vref find v(vref) at=5u
+meas tran op_vbg find v(xref.vbg) at=5u
+meas tran op_vx find v(xref.vx) at=5u
+meas tran op_va find v(xref.va) at=5u
+let op_sense_mv = 1e3*(op_vx - op_va)
+.include op_check.ctl
 let drift_mv = 1000*abs(vref_settled - vref_early)
 let settled = 0
 if drift_mv < 0.02

@@ -4,15 +4,16 @@
 * A deck cuts its loop at one node and names the two sides:
 *   loop_drive  the side driven by the amplifier's output
 *   loop_sense  the side that feeds back to its input
-* then includes this file after its own checks, for example
+* and carries the operating-point probes of op_ac.ctl, then includes this file, for example
 *   Xbuf vdd 0 vbg loop_sense loop_drive ib_buf bgr_buffer
 *   .include loopgain.ctl
 * Vloop ties the two sides at DC, so the loop stays closed for the operating point.
 * The control part prints pm_deg and ugf_mhz, and leaves loop_ugf_hz, loop_pm_deg and
 * loop_dc_gain as variables for later control blocks, with the current-injection sweep as
 * the current plot. Set loop_fstart and loop_fstop beforehand to move the sweep (10 Hz to
-* 10 GHz otherwise). It quits with exit code 1, and prints no figure, when the probe gives
-* no data, the loop is not closed, or the gain never crosses 1.
+* 10 GHz otherwise). Each sweep solves its own operating point, and each is held to
+* op_check.ctl. It quits with exit code 1, and prints no figure, when either point is not the
+* working one, the probe gives no data, the loop is not closed, or the gain never crosses 1.
 Vloop loop_sense loop_drive dc 0 ac 1
 Iloop 0 loop_drive dc 0 ac 0
 
@@ -29,11 +30,16 @@ alter vloop acmag=1
 alter iloop acmag=0
 ac dec 50 $loop_fstart $loop_fstop
 set loop_vplot = $curplot
+set op_plot = $curplot
+.include op_ac.ctl
 
 * CURRENT INJECTION
 alter vloop acmag=0
 alter iloop acmag=1
 ac dec 50 $loop_fstart $loop_fstop
+set loop_iplot = $curplot
+set op_plot = $curplot
+.include op_ac.ctl
 
 * LOOP GAIN
 * Tv = -v(drive)/v(sense) with v(sense) = v(drive) + 1, Ti = -(1 + i)/i with i the current

@@ -1,12 +1,5 @@
 maypole-ref supply rejection at 1 kHz, code 8, 2 pF load
 
-* MODELS FOR HAND RUNS
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.param vdd=3.3
-
 .include ../spice/bgr_top.spice
 
 * SUPPLY AND LOAD
@@ -21,6 +14,12 @@ Rtrim0 trim0 0 1k
 
 Xref vdd 0 trim0 trim1 trim2 trim3 vref bgr_top
 
+* OPERATING-POINT PROBES
+Vprobe_tick probe_tick 0 dc 0 ac 1
+Bprobe_vref probe_vref 0 V = v(vref)*v(probe_tick)
+Bprobe_vbg probe_vbg 0 V = v(xref.vbg)*v(probe_tick)
+Bprobe_sense probe_sense 0 V = (v(xref.vx) - v(xref.va))*v(probe_tick)
+
 * The core also balances with no current at all. Every net starts Newton from its level in a
 * settled power-up at tt (typed out by sim/gen_nodeset.py), which keeps it off that state.
 .include op_nodeset.inc
@@ -32,15 +31,12 @@ set num_threads=1
 * with the supply ramped over 10 us, as in startup; 300 us lets the start-up and both loops
 * settle. With the supply switched on at once, that transient stopped on "Timestep too small".
 optran 1 1 1 100n 300u 10u
-op
-* REFUSE A STATE THAT IS NOT THE OPERATING ONE
-let op_vref = v(vref)
-let op_vbg = v(xref.vbg)
-let op_sense_mv = 1e3*(v(xref.vx) - v(xref.va))
-.include op_check.ctl
 
 * SUPPLY TO OUTPUT AND CORE
+* The ac analysis solves its own operating point, and that point is the one judged.
 ac lin 1 1k 1k
+set op_plot = $curplot
+.include op_ac.ctl
 let psrr_1k_db = -db(v(vref) / v(vdd))
 let psrr_core_1k_db = -db(v(xref.vbg) / v(vdd))
 print psrr_1k_db psrr_core_1k_db

@@ -1,18 +1,5 @@
 maypole-ref buffer loop gain, code 8, 2 pF load
 
-* MODELS AND CELLS FOR HAND RUNS
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.param vdd=3.3
-.options reltol=1e-4 method=gear rshunt=1e12
-.include ../spice/bgr_core.spice
-.include ../spice/bgr_trim.spice
-.include ../spice/bgr_ota.spice
-.include ../spice/bgr_buffer.spice
-.include ../spice/bgr_startup.spice
-
 * SUPPLY
 Vdd vdd 0 {vdd}
 
@@ -34,8 +21,15 @@ Xcore vdd 0 vgp va tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 Xtrim vdd 0 trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + tap11 tap12 tap13 tap14 tap15 va vsel vsa bgr_trim
 Xota vdd 0 vsel vsa vgp ib_ota run bgr_ota
-Xbuf vdd 0 vbg loop_sense loop_drive ib_buf bgr_buffer
+Xbuf vdd 0 buf_in buf_fb loop_drive ib_buf bgr_buffer
 Xstart vdd 0 vgp vx va run bgr_startup
+
+* OPEN-LOOP PROBE
+* A source in series with the buffer's input and a switch in its feedback: the switch is 1 mOhm
+* for the loop gain, and 1 GOhm with fb held at ac ground for the open-loop response.
+Vexcite buf_in vbg dc 0 ac 0
+Ropen loop_sense buf_fb 1m
+Copen buf_fb 0 1e-18
 
 * WIRE LOADS OF THE TOP LEVEL
 Xw_vgp vgp 0 cparasitic c=30f
@@ -47,6 +41,12 @@ Xw_va va 0 cparasitic c=15f
 Xw_ibota ib_ota 0 cparasitic c=10f
 Xw_ibbuf ib_buf 0 cparasitic c=15f
 Xw_run run 0 cparasitic c=15f
+
+* OPERATING-POINT PROBES
+Vprobe_tick probe_tick 0 dc 0 ac 1
+Bprobe_vref probe_vref 0 V = v(loop_drive)*v(probe_tick)
+Bprobe_vbg probe_vbg 0 V = v(vbg)*v(probe_tick)
+Bprobe_sense probe_sense 0 V = (v(vx) - v(va))*v(probe_tick)
 
 * ADC REFERENCE INPUT AND ITS ROUTING
 Cadc loop_drive 0 2p
@@ -65,45 +65,24 @@ Xw_adc loop_drive 0 cparasitic c=200f
 * settle. With the supply switched on at once, that transient stopped on "Timestep too small".
 optran 1 1 1 100n 300u 10u
 set num_threads=1
-
-* OPERATING POINT
-* Every analysis below solves its own operating point again, from the same nodesets.
-op
-
-* REFUSE A STATE THAT IS NOT THE OPERATING ONE
-let op_vref = v(loop_drive)
-let op_vbg = v(vbg)
-let op_sense_mv = 1e3*(v(vx) - v(va))
-.include op_check.ctl
-
-* ZERO AND SECOND POLE FROM THE OPERATING POINT
-* fz = 1/(2 pi Cc (Rz - 1/gm2)) with Rz as the three units' small-signal resistance.
-* fnd = gm2/(2 pi (CL + C1 (1 + CL/Cc))). CL is the load at vref and the output drains. C1 is
-* the driver's gate and the drains on the first-stage node. The input device's gate on vref is
-* left out, so fnd reads a little high. pm_deg is measured and needs none of this.
-let gm2 = @n.xbuf.xdriver.nsg13_hv_nmos[gm]
-let rz = @n.xbuf.xrz1.nr1[r_ac] + @n.xbuf.xrz2.nr1[r_ac] + @n.xbuf.xrz3.nr1[r_ac]
-let cc = @c.xbuf.xcc.c1[capacitance]
-let cload = @cadc[capacitance] + @c.xw_adc.c1[capacitance] + @c.xw_vref.c1[capacitance]
-let cload = cload + @n.xbuf.xdriver.nsg13_hv_nmos[cjd] + @n.xbuf.xsource.nsg13_hv_pmos[cjd]
-let cstage1 = @n.xbuf.xdriver.nsg13_hv_nmos[cgg]
-let cstage1 = cstage1 + @n.xbuf.xin.nsg13_hv_pmos[cjd] + @n.xbuf.xin.nsg13_hv_pmos[cgdol]
-let cstage1 = cstage1 + @n.xbuf.xmirror.nsg13_hv_nmos[cjd] + @n.xbuf.xmirror.nsg13_hv_nmos[cgdol]
-let fz_hz = 1/(2*pi*cc*(rz - 1/gm2))
-let fnd_hz = gm2/(2*pi*(cload + cstage1*(1 + cload/cc)))
-let gm2_rz = gm2*rz
-set buffer_fz_hz = "$&fz_hz"
-set buffer_fnd_hz = "$&fnd_hz"
-set buffer_gm2_rz = "$&gm2_rz"
 .endc
 
 .include loopgain.ctl
 
 .control
-let fz_ratio = $buffer_fz_hz/$loop_ugf_hz
-let fnd_ratio = $buffer_fnd_hz/$loop_ugf_hz
-let gm2_rz = $buffer_gm2_rz
-print fz_ratio fnd_ratio gm2_rz
+* OPEN-LOOP RESPONSE
+* benches/ampfit.py fits its nulling zero and second pole after the run.
+alter vloop acmag=0
+alter iloop acmag=0
+alter vexcite acmag=1
+alter ropen 1g
+alter copen 1
+ac dec 50 $loop_fstart $loop_fstop
+set op_plot = $curplot
+.include op_ac.ctl
+let amp_response = v(loop_drive)/(v(buf_in) - v(buf_fb))
+let amp_loop_ugf = 0*amp_response + $loop_ugf_hz
+wrdata amp_buffer amp_response amp_loop_ugf
 .endc
 
 .end

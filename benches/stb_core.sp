@@ -1,18 +1,5 @@
 maypole-ref core loop gain, cut at vgp, codes 0, 8 and 15, 2 pF load
 
-* MODELS AND CELLS FOR HAND RUNS
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.param vdd=3.3
-.options reltol=1e-4 method=gear rshunt=1e12
-.include ../spice/bgr_core.spice
-.include ../spice/bgr_trim.spice
-.include ../spice/bgr_ota.spice
-.include ../spice/bgr_buffer.spice
-.include ../spice/bgr_startup.spice
-
 * SUPPLY AND LOAD
 Vdd vdd 0 {vdd}
 Cload vref 0 2p
@@ -37,9 +24,17 @@ Xcore vdd 0 loop_sense va tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap1
 + tap13 tap14 tap15 vbg vx ib_ota ib_buf bgr_core
 Xtrim vdd 0 trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + tap11 tap12 tap13 tap14 tap15 va vsel vsa bgr_trim
-Xota vdd 0 vsel vsa loop_drive ib_ota run bgr_ota
+Xota vdd 0 ota_inp ota_inn loop_drive ib_ota run bgr_ota
 Xbuf vdd 0 vbg vref vref ib_buf bgr_buffer
 Xstart vdd 0 loop_sense vx va run bgr_startup
+
+* OPEN-LOOP PROBE
+* A source in series with the OTA's non-inverting input and a switch in its inverting one: the
+* switch is 1 mOhm for the loop gain, and 1 GOhm with the input held at ac ground for the
+* open-loop response.
+Vexcite ota_inp vsel dc 0 ac 0
+Ropen vsa ota_inn 1m
+Copen ota_inn 0 1e-18
 
 * WIRE LOADS OF THE TOP LEVEL
 Xw_vgp loop_sense 0 cparasitic c=30f
@@ -51,6 +46,12 @@ Xw_va va 0 cparasitic c=15f
 Xw_ibota ib_ota 0 cparasitic c=10f
 Xw_ibbuf ib_buf 0 cparasitic c=15f
 Xw_run run 0 cparasitic c=15f
+
+* OPERATING-POINT PROBES
+Vprobe_tick probe_tick 0 dc 0 ac 1
+Bprobe_vref probe_vref 0 V = v(vref)*v(probe_tick)
+Bprobe_vbg probe_vbg 0 V = v(vbg)*v(probe_tick)
+Bprobe_sense probe_sense 0 V = (v(vx) - v(va))*v(probe_tick)
 
 * STARTING POINT
 * The core also balances with no current. Every net inside the blocks starts Newton from its
@@ -92,63 +93,29 @@ foreach code 0 8 15
   alter @vtrim1[pwl] = [ 0 0 100n $&level1 ]
   alter @vtrim2[pwl] = [ 0 0 100n $&level2 ]
   alter @vtrim3[pwl] = [ 0 0 100n $&level3 ]
-
-* OPERATING POINT
-  op
-
-* REFUSE A DEAD CORE
-* No figure is printed unless vbg is up and Q1 conducts, and the exit code voids the run.
-  let vbg_dc = v(vbg)
-  let iq1 = @q.xcore.xq1a.qnpn13g2[ic] + @q.xcore.xq1b.qnpn13g2[ic] + @q.xcore.xq1c.qnpn13g2[ic]
-  let iq1_ua = 1e6*iq1
-  echo "code $code operating point: vbg $&vbg_dc V, Q1 $&iq1_ua uA"
-  let working = 0
-  if vbg_dc > 0.8
-    if vbg_dc < 1.0
-      if iq1_ua > 1
-        let working = 1
-      end
-    end
-  end
-  if working = 0
-    echo "vbg outside 0.8 to 1.0 V or Q1 under 1 uA, no figures printed"
-    quit 1
-  end
-
-* ZERO FROM THE OPERATING POINT
-* fz = 1/(2 pi Cc (Rz - 1/gm2)), gm2 of the output device and Rz as the small-signal sum of
-* its eleven rppd units.
-  let gm2 = @n.xota.xmo.nsg13_hv_pmos[gm]
-  let rz = @n.xota.xrz0.nr1[r_ac] + @n.xota.xrz1.nr1[r_ac] + @n.xota.xrz2.nr1[r_ac]
-  let rz = rz + @n.xota.xrz3.nr1[r_ac] + @n.xota.xrz4.nr1[r_ac] + @n.xota.xrz5.nr1[r_ac]
-  let rz = rz + @n.xota.xrz6.nr1[r_ac] + @n.xota.xrz7.nr1[r_ac] + @n.xota.xrz8.nr1[r_ac]
-  let rz = rz + @n.xota.xrz9.nr1[r_ac] + @n.xota.xrz10.nr1[r_ac]
-  let cc = @c.xota.xcc.c1[capacitance]
-  let fz_hz = 1/(2*pi*cc*(rz - 1/gm2))
-  set core_gm2 = "$&gm2"
-  set core_fz_hz = "$&fz_hz"
+  alter vexcite acmag=0
+  alter ropen 1m
+  alter copen 1e-18
+  alter vloop acmag=1
+  echo "code $code"
 .endc
 
 .include loopgain.ctl
 
 .control
-* SECOND POLE
-* fnd = gm2/(2 pi CL), with CL measured: the imaginary part of the core side's admittance
-* at the crossover, from the current-injection sweep that loopgain.ctl leaves current.
-  let load_y = imag(-i(vloop)/v(loop_sense))
-  let load_b = 0
-  meas ac load_b find load_y at=$loop_ugf_hz
-  let cl = load_b/(2*pi*$loop_ugf_hz)
-  if cl < 1e-13
-    echo "load on vgp not measured, no figures printed"
-    quit 1
-  end
-  let fnd_hz = $core_gm2/(2*pi*cl)
-  let fz_ratio = $core_fz_hz/$loop_ugf_hz
-  let fnd_ratio = fnd_hz/$loop_ugf_hz
-  let cl_pf = 1e12*cl
-  echo "code $code load on vgp: $&cl_pf pF"
-  print fz_ratio fnd_ratio
+* OPEN-LOOP RESPONSE
+* benches/ampfit.py fits its nulling zero and second pole after the run.
+  alter vloop acmag=0
+  alter iloop acmag=0
+  alter vexcite acmag=1
+  alter ropen 1g
+  alter copen 1
+  ac dec 50 $loop_fstart $loop_fstop
+  set op_plot = $curplot
+  .include op_ac.ctl
+  let amp_response = v(loop_drive)/(v(ota_inp) - v(ota_inn))
+  let amp_loop_ugf = 0*amp_response + $loop_ugf_hz
+  wrdata amp_code_$code amp_response amp_loop_ugf
 end
 .endc
 

@@ -1,4 +1,6 @@
-* output and Q1 current at code search_code, kept in vout and iq1 of the const plot
+* output and npn sense at code search_code, kept in vout and sense of the const plot
+* The npn are judged by net voltages, vx - va = (I_Q1 - 0.1 I) R2: about 0.27 V at 27 C in
+* operation and -0.07 V with the npn off. Under 50 mV the point is refused.
 let point_b0 = search_code - 2*floor(search_code/2)
 let point_b1 = floor(search_code/2) - 2*floor(search_code/4)
 let point_b2 = floor(search_code/4) - 2*floor(search_code/8)
@@ -11,11 +13,11 @@ op
 set point_plot = $curplot
 setplot const
 let vout[search_code] = {$point_plot}.v(vref)
-let iq1[search_code] = {$point_plot}.@q.xref.xcore.xq1a.qnpn13g2[ic] + {$point_plot}.@q.xref.xcore.xq1b.qnpn13g2[ic] + {$point_plot}.@q.xref.xcore.xq1c.qnpn13g2[ic]
+let sense[search_code] = {$point_plot}.v(xref.vx) - {$point_plot}.v(xref.va)
 let point_v = vout[search_code]
-let point_q1 = iq1[search_code]
-echo "code $&search_code vref $&point_v V, Q1 $&point_q1 A"
-if point_q1 < 1u
+let point_sense_mv = 1e3*sense[search_code]
+echo "code $&search_code vref $&point_v V, vx - va $&point_sense_mv mV"
+if point_sense_mv < 50
   echo "code $&search_code found the npn off"
   quit 1
 end

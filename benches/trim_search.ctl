@@ -1,8 +1,8 @@
 * binary search for the code nearest 0.900 V at 27 C, on a rising output
-* in: pin sources vt0 to vt3, supply, the output node vref; out: best, vout, iq1 (per code, -1 where
+* in: pin sources vt0 to vt3, supply, the output node vref; out: best, vout, sense (per code, -1 where
 * not simulated). Each step sets the pins and solves a fresh operating point.
 let vout = -1 + 0*vector(16)
-let iq1 = -1 + 0*vector(16)
+let sense = -1 + 0*vector(16)
 let search_low = 0
 let search_high = 15
 let search_steps = 0

@@ -32,7 +32,7 @@ let supply = @vdd[dc]
 
 * EVERY CODE
 let vout = -1 + 0*vector(16)
-let iq1 = -1 + 0*vector(16)
+let sense = -1 + 0*vector(16)
 let search_code = 0
 while search_code < 16
   .include trim_point.ctl

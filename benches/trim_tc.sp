@@ -81,14 +81,14 @@ let box_sig[3] = vecmax(cold)
 let box_ref = vout[best]
 .include box_tc.ctl
 let vout_untrimmed_v = vout[8]
-let iq1_ua = 1e6*iq1[best]
+let sense_mv = 1e3*sense[best]
 
 echo "code = $&best"
 echo "tc_ppm = $&tc_ppm"
 echo "vout_min_v = $&vout_min_v"
 echo "vout_max_v = $&vout_max_v"
 echo "vout_untrimmed_v = $&vout_untrimmed_v"
-echo "iq1_ua = $&iq1_ua"
+echo "sense_mv = $&sense_mv"
 .endc
 
 .end

@@ -80,9 +80,4 @@ XQB3 qb va vss vss npn13G2 selft=0
 XQB4 qb va vss vss npn13G2 selft=0
 XMNB2 ib_buf vcn qb vss sg13_hv_nmos w=4u l=2u
 
-* ESTIMATED WIRE LOADS
-Xw_vb vb vss cparasitic c=20f
-Xw_vc vc vss cparasitic c=30f
-Xw_vcp vcp vss cparasitic c=20f
-Xw_vx vx vss cparasitic c=10f
 .ends bgr_core

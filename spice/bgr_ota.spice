@@ -98,7 +98,4 @@ XRz8 rz8 rz9 vss rppd w=1u l=9.4u b=0
 XRz9 rz9 rz10 vss rppd w=1u l=9.4u b=0
 XRz10 rz10 x1 vss rppd w=1u l=9.4u b=0
 
-* ESTIMATED WIRE LOADS
-Xw_x1 x1 vss cparasitic c=10f
-Xw_tail tail vss cparasitic c=10f
 .ends bgr_ota

@@ -15,6 +15,16 @@ Ebuf second_in 0 first 0 1
 Rsecond second_in fb {rsecond}
 Csecond fb 0 {csecond}
 
+* OPERATING-POINT PROBES OF A WORKING REFERENCE
+* vref 0.9 V, vbg 0.9012 V, vx - va 0.27 V, from sources that carry no signal of the loop
+Vprobe_tick probe_tick 0 dc 0 ac 1
+Vref_level ref_level 0 0.9
+Vbg_level bg_level 0 0.9012
+Vsense_level sense_level 0 0.27
+Bprobe_vref probe_vref 0 V = v(ref_level)*v(probe_tick)
+Bprobe_vbg probe_vbg 0 V = v(bg_level)*v(probe_tick)
+Bprobe_sense probe_sense 0 V = v(sense_level)*v(probe_tick)
+
 .include ../../benches/loopgain.ctl
 
 .end
