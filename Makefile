@@ -1,7 +1,11 @@
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG := signoff/bgr.toml
+CONFIGS := signoff/bgr.toml signoff/bgr_core.toml signoff/bgr_ota.toml
+LAYOUT_CELLS := bgr_core bgr_ota
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all units sim test cases tc-corners signoff npn-sweep trim-table dead-start mc-300 clean
+.PHONY: all units layout sim test cases lub plots tc-corners signoff npn-sweep trim-table dead-start mc-300 clean
 
 all: units
 
@@ -19,19 +23,49 @@ sim: units
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 0 --at temp=27
 	$(SIGNOFF) sim $(CONFIG) trim_tc --corner tt --samples 0 --at vdd=3.3
 
-test: units cases signoff
+# drawn cells, from their Magic scripts
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/extracted_own/bgr_core.spice
+
+build/layout/%.gds: layout/%.tcl
+	$(MAGIC) $< </dev/null
+
+# The core's extraction as Magic writes it, with two changes that leave the circuit as drawn:
+# selft=0 goes back on every npn13G2, since extraction keeps no instance parameters and the kit's
+# self-heating default stops operating points on NaN; and the dummies, whose terminals share one
+# net and carry no current, are left out, since a shorted npn13G2 alone stops the operating point
+# (doc/notes/npn-transient.md). signoff's LVS drops the same dummies.
+build/extracted_own/bgr_core.spice: build/layout/bgr_core.gds spice/bgr_core.spice spice/bgr_units.spice
+	mkdir -p build/extracted_own
+	grep -v '^extracted = ' signoff/bgr_core.toml >build/extracted_own/magic.toml
+	$(SIGNOFF) extract build/extracted_own/magic.toml bgr_core
+	awk '/^X/ { n = 0; delete seen; for (i = 2; i < NF; i++) if ($$i !~ /=/) { last = i } \
+	  for (i = 2; i < last; i++) if (!($$i in seen)) { seen[$$i] = 1; n++ } if (n == 1) next } \
+	  { print }' build/extracted/bgr_core.spice | sed -E 's/^(X[^ ]* .* npn13g2 .*)$$/\1 selft=0/I' >$@
+	grep -qi 'npn13g2 .*selft=0' $@
+
+test: units cases lub signoff
 
 cases:
 	bash tests/run_cases.sh
 	python3 tests/cases/ampfit_cases.py
+	bash tests/cases/lub_run.sh
+
+# LU.b as the specification states it, on every drawn cell
+lub: layout
+	status=0; for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/check_lub.py build/layout/$$cell.gds || status=1; done; exit $$status
+
+# pictures of the drawn cells for the datasheet (generated, committed)
+plots: layout
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/plot_cell.py $$cell || exit 1; done
 
 # trim_tc at the ss and ff process corners with its trim at 27 C, as a design run
 TC_CORNERS := ss/2.7 ss/3.3 ss/3.6 ff/2.7 ff/3.3 ff/3.6
 tc-corners: units
 	printf '%s\n' $(TC_CORNERS) | tr / ' ' | xargs -P 6 -n 2 bash sim/run.sh benches/trim_tc.sp
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# every configuration in signoff/; each must end SIGNOFF PASS or SIGNOFF OPEN
+signoff: layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # DESIGN RUNS
 npn-sweep: units

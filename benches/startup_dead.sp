@@ -30,7 +30,9 @@ tran 20n 120u 0 50n
 let settle_sig = v(vref)
 let settle_start = 20u
 .include settle.ctl
+let vref_peak_v = vecmax(v(vref))
 echo "vout_dead_v = $&vout_v"
+echo "vref_peak_v = $&vref_peak_v"
 echo "t_release_us = $&t_settle_us"
 .endc
 

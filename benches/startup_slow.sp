@@ -19,7 +19,9 @@ save v(vref) i(vdd) v(xref.vx) v(xref.va) v(xref.vbg)
 * (tt, 27 C); 1 us steps pass it.
 tran 1u 10.2m 0 1u uic
 .include startup_check.ctl
+let vref_peak_v = vecmax(v(vref))
 echo "vout_slow_v = $&vout_v"
+echo "vref_peak_v = $&vref_peak_v"
 .endc
 
 .end

@@ -26,7 +26,7 @@ Xstart vdd 0 vgp vx va run bgr_startup
 
 * OPEN-LOOP PROBE
 * A source in series with the buffer's input and a switch in its feedback: the switch is 1 mOhm
-* for the loop gain, and 1 GOhm with fb held at ac ground for the open-loop response.
+* for the loop gain, and 1 MOhm with fb held at ac ground for the open-loop response.
 Vexcite buf_in vbg dc 0 ac 0
 Ropen loop_sense buf_fb 1m
 Copen buf_fb 0 1e-18
@@ -75,7 +75,7 @@ set num_threads=1
 alter vloop acmag=0
 alter iloop acmag=0
 alter vexcite acmag=1
-alter ropen 1g
+alter ropen 1meg
 alter copen 1
 ac dec 50 $loop_fstart $loop_fstop
 set op_plot = $curplot

@@ -30,7 +30,7 @@ Xstart vdd 0 loop_sense vx va run bgr_startup
 
 * OPEN-LOOP PROBE
 * A source in series with the OTA's non-inverting input and a switch in its inverting one: the
-* switch is 1 mOhm for the loop gain, and 1 GOhm with the input held at ac ground for the
+* switch is 1 mOhm for the loop gain, and 1 MOhm with the input held at ac ground for the
 * open-loop response.
 Vexcite ota_inp vsel dc 0 ac 0
 Ropen vsa ota_inn 1m
@@ -108,7 +108,7 @@ foreach code 0 8 15
   alter vloop acmag=0
   alter iloop acmag=0
   alter vexcite acmag=1
-  alter ropen 1g
+  alter ropen 1meg
   alter copen 1
   ac dec 50 $loop_fstart $loop_fstop
   set op_plot = $curplot

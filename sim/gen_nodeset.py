@@ -26,7 +26,7 @@ def deck(models, vdd):
         f".lib {models}/cornerRES.lib res_typ",
         f".lib {models}/cornerCAP.lib cap_typ",
         f".lib {models}/cornerHBT.lib hbt_typ",
-        ".options reltol=1e-4 method=gear rshunt=1e12",
+        ".options reltol=1e-4 method=gear rshunt=1e12 cshunt=1e-17",
         f".param vdd={vdd}",
     ]
     lines += [f".include {ROOT}/spice/{c}.spice" for c in CELLS]
@@ -82,11 +82,32 @@ def last_point(raw):
     return dict(zip(names, (float(v) for v in last)))
 
 
+def string_nets():
+    """Nets that only join rppd units, as "block.net": extraction merges the units in series and
+    renames the nets between them, and a nodeset on a net that is not there stops ngspice."""
+    blocks = {"bgr_core": "xcore", "bgr_trim": "xtrim", "bgr_ota": "xota", "bgr_buffer": "xbuf",
+              "bgr_startup": "xstart"}
+    found = set()
+    for cell, instance in blocks.items():
+        kinds = {}
+        with open(os.path.join(ROOT, "spice", cell + ".spice")) as f:
+            for line in f:
+                words = line.split(";")[0].split()
+                if not words or not words[0][0] in "Xx" or words[0].lower().startswith("xw_"):
+                    continue
+                plain = [w for w in words[1:] if "=" not in w]
+                for net in plain[:-1]:
+                    kinds.setdefault(net, set()).add(plain[-1])
+        found |= {f"{instance}.{net}" for net, models in kinds.items() if models == {"rppd"}}
+    return found
+
+
 def files(low, high):
     """Nodeset lines through the points at the two supplies."""
     v1, v2 = SUPPLIES
     full = []
     cells = []
+    strings = string_nets()
     for name in sorted(low):
         if not name.startswith("v(xref."):
             continue
@@ -97,7 +118,7 @@ def files(low, high):
         if inner.count(".") > 1:
             continue
         # the trim inverters follow the code, which each bench sets for itself
-        if inner.startswith("xtrim.bit"):
+        if inner.startswith("xtrim.bit") or inner in strings:
             continue
         if name not in high:
             raise SystemExit("gen_nodeset: %s is missing at %s V" % (name, v2))

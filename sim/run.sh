@@ -27,7 +27,7 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/.spiceinit"
   echo ".lib $models/cornerRES.lib res_$other"
   echo ".lib $models/cornerCAP.lib cap_$other"
   echo ".lib $models/cornerHBT.lib hbt_$other"
-  echo ".options reltol=1e-4 method=gear rshunt=1e12"
+  echo ".options reltol=1e-4 method=gear rshunt=1e12 cshunt=1e-17"
   echo ".param vdd=$vdd"
   for cell in bgr_units bgr_core bgr_trim bgr_ota bgr_buffer bgr_startup; do
     echo ".include $root/spice/$cell.spice"
