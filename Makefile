@@ -5,7 +5,7 @@ CONFIGS := signoff/bgr.toml signoff/bgr_core.toml signoff/bgr_ota.toml
 LAYOUT_CELLS := bgr_core bgr_ota
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all units layout sim test cases lub plots tc-corners signoff npn-sweep trim-table dead-start mc-300 clean
+.PHONY: all units layout sim test cases lub plots tc-corners crossings signoff npn-sweep trim-table dead-start mc-300 clean
 
 all: units
 
@@ -19,7 +19,7 @@ units:
 	cmp build/nodeset/out/op_nodeset_cells.inc benches/op_nodeset_cells.inc
 
 # whole reference at typical: vref, supply current, start-up time, trimmed TC
-sim: units
+sim: units layout
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 0 --at temp=27
 	$(SIGNOFF) sim $(CONFIG) trim_tc --corner tt --samples 0 --at vdd=3.3
 
@@ -68,17 +68,30 @@ signoff: layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # DESIGN RUNS
+# each block's shortest bench where the specification's ranges cross: slow and cold at high
+# supply, fast and hot at low supply, passives against transistors, and the skewed MOS corners
+# (schematic netlists; figures recorded in doc/notes/crossings.md)
+CROSSINGS := ss/wcs:3.6:-40 ff/bcs:2.7:125 ss/bcs:2.7:-40 ff/wcs:3.6:125 \
+	sf/typ:3.3:-40 sf/typ:3.3:125 fs/typ:3.3:-40 fs/typ:3.3:125
+CROSSING_DECKS := core_block ota_block stb_buffer trim_steps startup
+crossings: units
+	mkdir -p build
+	for point in $(CROSSINGS); do for deck in $(CROSSING_DECKS); do \
+	  echo benches/$$deck.sp $$point | tr : ' '; done; done | \
+	  xargs -P 8 -n 4 bash sim/run.sh >build/crossings.raw; status=$$?; \
+	  sort build/crossings.raw >build/crossings.txt; cat build/crossings.txt; exit $$status
+
 npn-sweep: units
 	bash sim/run.sh sim/npn_sweep.sp
 
-trim-table: units
+trim-table: units layout
 	$(SIGNOFF) sim $(CONFIG) trim_steps --corner tt --samples 0
 	grep -h '^code [0-9]* vref' build/signoff/bgr.sim.trim_steps/spec/trim_steps/*/run.log
 
-dead-start: units
+dead-start: units layout
 	$(SIGNOFF) sim $(CONFIG) startup_dead --corner tt --samples 0
 
-mc-300: units
+mc-300: units layout
 	$(SIGNOFF) sim $(CONFIG) trim_tc --corner tt --samples 300
 
 clean:

@@ -36,20 +36,21 @@ def levy(freq, response, unit):
 
 
 def placement(freq, response, loop_ugf):
-    """fz and fnd over the loop's crossover; a right-half-plane zero comes out negative."""
+    """fz and fnd over the loop's crossover. The zero is the one whose magnitude lies nearest the
+    amplifier's crossover, signed by its half plane, so that a right-half-plane zero (a complex
+    pair's natural frequency where the fit gives a pair) comes out negative."""
     below = np.nonzero(np.abs(response) < 1)[0]
     if len(below) == 0 or below[0] == 0:
         raise ValueError("the response never crosses unity")
     crossing = freq[below[0]]
     zeros, poles = levy(freq, response, crossing)
-    real_zeros = [z.real for z in zeros if abs(z.imag) < 1e-6 * abs(z)]
-    if not real_zeros:
-        raise ValueError("no real zero in the fit")
-    zero = min(real_zeros, key=lambda z: abs(abs(z) - crossing))
+    zero = min(zeros, key=lambda z: abs(abs(z) - crossing))
+    if zero.real == 0:
+        raise ValueError("the fitted zero sits on the imaginary axis")
     left_poles = [abs(p) for p in poles if p.real > 0]
     if not left_poles:
         raise ValueError("no pole in the left half plane")
-    return zero / loop_ugf, min(left_poles) / loop_ugf
+    return np.sign(zero.real) * abs(zero) / loop_ugf, min(left_poles) / loop_ugf
 
 
 def read(path):

@@ -10,8 +10,8 @@ Xcore vdd 0 vgp va tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 + tap14 tap15 vbg vx vdd vdd bgr_core
 
 * STARTING POINT
-* Levels of the working point at tt, 27 C. Without them the extracted core, whose npn keep the
-* kit's self-heating, spends minutes in gmin stepping at the first operating point.
+* Levels of the working point at tt, 27 C, for the first point of the sweep, which would
+* otherwise start Newton from the zero-current state.
 .nodeset v(va)=0.67 v(vx)=0.93 v(vbg)=0.89 v(xcore.vb)=0.69 v(xcore.vc)=0.62 v(xcore.xs)=1.03
 .nodeset v(xcore.vcp)={vdd-1.87} v(xcore.vcn)={vdd-1.52} v(xcore.vbn)=0.78 v(xcore.qo)=0.82
 .nodeset v(xcore.qb)=0.82 v(xcore.p1)={vdd-0.61} v(xcore.p2)={vdd-0.61} v(xcore.p3)={vdd-0.61}
@@ -26,8 +26,8 @@ let sense_mv = -1
 * The loop amplifier raises vgp while tap8 is above va, so the working point is where
 * tap8 - va first falls through zero as the gate is released from a high current. With the npn
 * off, tap8 and va sit within a microvolt of each other, so a crossing there is refused by the
-* sense check below. Between 5 mV steps vbg is read by linear interpolation.
-dc Vsg 1.5 0.7 -5m
+* sense check below. Between 10 mV steps vbg is read by linear interpolation.
+dc Vsg 1.3 0.8 -10m
 meas dc vsg_balance when v(tap8)=v(va) fall=1
 if vsg_balance < 0
   echo "core_block: tap8 never falls through va, no figure printed"

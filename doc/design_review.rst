@@ -59,9 +59,13 @@ Serious findings
      - ``trim_tc`` prints ``iq1_ua``; ``make npn-sweep`` prints VBE at 25 C.
    * - An own script for LU.b and the wide-metal spacing rules.
      - serious
-     - Not written. Both rules are in the kit's main deck, which signoff's drc runs on each
-       drawn cell; the project writes no second checker. Nothing is drawn yet.
-     - signoff ``drc`` on ``bgr_core`` and ``bgr_ota`` once drawn (pending).
+     - The kit's deck tests LU.b only as "each N+ area touches the 20 um zone around a tie", so
+       ``layout/check_lub.py`` judges the specification's rule (every part of N+ active outside
+       NWell within 20 um of a substrate tie) on both drawn cells. The wide-metal rules are in the
+       kit's deck as the specification states them, and signoff's drc judges them.
+     - ``make lub`` (both cells pass) and its tests ``tests/cases/lub_run.sh`` (a passing and a
+       failing stripe, distances either side of 20 um, missing and garbled files); signoff
+       ``drc`` on ``bgr_core`` and ``bgr_ota``; pending row ``lu-b`` (tool).
 
 Minor findings
 --------------
@@ -160,3 +164,80 @@ Second review cases
      - serious
      - ``trim_steps`` simulates all 16 codes at 27 C at every corner.
      - Rows ``trim_step_max``, ``trim_monotonic``, ``trim_span_low``, ``trim_span_high``.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - The locked trim rows ran ``trim_tc`` at the corner's own temperature, which signoff
+       refused because the deck trims at 27 C.
+     - serious
+     - The locked file now runs them at 27 C at each process corner and supply; copied byte
+       for byte, the 'tool:' rows and ``make tc-corners`` left ``make test``.
+     - Rows ``tc``, ``vout_low``, ``vout_high`` at nine points (full signoff run, extracted core
+       and OTA: 14.6 to 38.9 ppm/C).
+   * - ``psrr`` at ss, 125 C read 6.9 dB from the zero-current state that ``ac`` solved for
+       itself after a checked ``op``.
+     - serious
+     - Every AC sweep carries probes whose ac value is the dc level of ``vref``, ``vbg`` and
+       ``vx - va`` at its own point, held to ``op_check.ctl`` (``benches/op_ac.ctl``); ``kick``
+       judges its own transient; DC figures come from the point they are read at.
+     - ``tests/cases/op_ac_moved.sp`` (must fail), ``tests/cases/op_ac_known.sp``; row ``psrr``
+       (61.6 to 66.9 dB at nine points); ``doc/notes/bench-operating-point.md``.
+   * - Transients stop on "Timestep too small" at an npn at -40 C, and operating points fail
+       at -40 and 125 C.
+     - serious
+     - Partly fixed. The bias npn's collectors sit in saturation behind cascodes that are still
+       off at -40 C; ``cshunt=1e-17`` lets the tt ramp through. Self-heating stays off in both
+       views; the extracted core drops its shorted dummies. Still open at -40 C.
+     - ``doc/notes/npn-transient.md``; rows ``startup_slow``, ``pm_core``, ``fz_core``,
+       ``fnd_core`` (pending).
+   * - ``vref`` peaks at 2.2 to 2.9 V during power-up.
+     - serious
+     - Not fixed. Three recorded attempts bring the peak to 0.91 to 1.07 V but the start-up
+       to 15.5 to 20.9 us, past the locked 20 us at ss_cold.
+     - Rows ``startup_peak``, ``startup_peak_mc`` (pending); ``doc/notes/startup-overshoot.md``.
+   * - The core loop's zero sits at 2.7 to 5.9 times the crossover.
+     - serious
+     - Not fixed. With the figure measured from the OTA's response, the zero cannot be placed at
+       all, because the OTA's bias follows ``va`` at the loop's frequencies. Holding that bias
+       quiet in a bench run gave a zero at 2.6 to 3.7 times the crossover and 69 to 77 degrees.
+     - Rows ``fz_core``, ``fnd_core``, ``pm_core`` (pending).
+   * - Benches read devices by instance name, which extraction renames, and computed fz and fnd
+       from part values.
+     - serious
+     - The npn are judged by ``vx - va``; fz and fnd are fitted from the amplifier's open-loop
+       response in the whole circuit (``benches/ampfit.py``).
+     - ``tests/cases/ampfit_cases.py`` (both orders, right-half-plane zeros, missing and garbled
+       input); ``trim_tc`` and ``stb_core`` on the extracted cells.
+   * - ``selft=0`` is lost in extraction.
+     - serious
+     - Self-heating stays off in both views: the extracted core that the rows simulate is
+       Magic's extraction with ``selft=0`` put back (``make layout``). The kit's default lost 17
+       runs to NaN in a full signoff run.
+     - ``doc/notes/npn-transient.md``; whole-circuit rows on the extracted core.
+   * - The model's textbook equations miss this core.
+     - serious
+     - The model is not built yet.
+     - Row ``model`` (pending).
+   * - A model compared at codes 0, 8 and 15 cannot see a swap of two low trim bits.
+     - serious
+     - The model is not built yet.
+     - Row ``model``, ``fault-trim-order`` (pending).
+   * - LU.b as the kit's deck tests it passes a long NMOS stack with one tie at its end.
+     - serious
+     - As the own LU.b check above.
+     - ``make lub``; ``tests/cases/lub_run.sh``.
+   * - Phase margin alone can miss a slip in the compensation.
+     - serious
+     - Planted faults on the buffer: Cc at a tenth, and Cc wired past Rz.
+     - ``[[fault]]`` entries ``cc_slip`` and ``rz_short`` (``pm_buffer`` falls to -16 and 47.5
+       degrees at tt); ``q2_open`` in ``signoff/bgr_core.toml`` (lvs).
+

@@ -1,23 +1,30 @@
 #!/usr/bin/env bash
-# Runs a deck outside signoff: sim/run.sh DECK [PROCESS [VDD]], PROCESS tt (typical models),
-# ss (wcs resistors, capacitors and npn) or ff (bcs), in build/sim/NAME_PROCESS_VDD. The deck's
-# own temperature stands. Prints the deck's "name = value" lines and its code table; fails when
-# ngspice fails or prints none.
+# Runs a deck outside signoff: sim/run.sh DECK [PROCESS [VDD [TEMP]]], in
+# build/sim/NAME_PROCESS_VDD_TEMP. PROCESS is tt (typical models), ss (wcs resistors, capacitors
+# and npn) or ff (bcs), or MOS/PASSIVES for a crossing such as ss/bcs or sf/typ. Without TEMP the
+# deck's own temperature stands (27 C unless it sets one). Prints the deck's "name = value" lines
+# and its code table; fails when ngspice fails or prints none.
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 deck=$(cd "$(dirname "$1")" && pwd)/$(basename "$1")
 process=${2:-tt}
 vdd=${3:-3.3}
+temp=${4:-}
 name=$(basename "$deck" .sp)
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 case $process in
   tt) mos=mos_tt; other=typ ;;
   ss) mos=mos_ss; other=wcs ;;
   ff) mos=mos_ff; other=bcs ;;
-  *) echo "sim/run.sh: no process $process (tt, ss or ff)"; exit 2 ;;
+  tt/*|ss/*|ff/*|sf/*|fs/*) mos=mos_${process%/*}; other=${process#*/} ;;
+  *) echo "sim/run.sh: no process $process (tt, ss, ff or MOS/PASSIVES)"; exit 2 ;;
+esac
+case $other in
+  typ|wcs|bcs) ;;
+  *) echo "sim/run.sh: no passive corner $other (typ, wcs or bcs)"; exit 2 ;;
 esac
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
-work=$root/build/sim/${name}_${process}_$vdd
+work=$root/build/sim/${name}_${process%/*}${other:+_$other}_${vdd}${temp:+_$temp}
 rm -rf "$work"
 mkdir -p "$work"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/.spiceinit"
@@ -29,6 +36,7 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/.spiceinit"
   echo ".lib $models/cornerHBT.lib hbt_$other"
   echo ".options reltol=1e-4 method=gear rshunt=1e12 cshunt=1e-17"
   echo ".param vdd=$vdd"
+  [ -z "$temp" ] || echo ".temp $temp"
   for cell in bgr_units bgr_core bgr_trim bgr_ota bgr_buffer bgr_startup; do
     echo ".include $root/spice/$cell.spice"
   done
@@ -37,4 +45,8 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/.spiceinit"
 } >"$work/run.sp"
 cd "$work"
 PDK=ihp-sg13g2 timeout 1200 ngspice -b run.sp >run.log 2>&1 || { tail -n 20 run.log; exit 1; }
-grep -v '^OSDI' run.log | grep -E "^code|^vout|^check|^[a-z_0-9]+ += " | sed "s/^/$process $vdd V: /" || { tail -n 20 run.log; exit 1; }
+# the stability decks leave their open-loop responses for the placement fit
+if compgen -G "amp_*" >/dev/null; then
+  python3 "$root/benches/ampfit.py" . >>run.log || { tail -n 5 run.log; exit 1; }
+fi
+grep -v '^OSDI' run.log | grep -E "^code|^vout|^check|^[a-z_0-9]+ += " | sed "s#^#$name $process $vdd V${temp:+ $temp C}: #" || { tail -n 20 run.log; exit 1; }

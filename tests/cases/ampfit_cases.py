@@ -52,6 +52,13 @@ def cases():
     got = ampfit.placement(FREQ, response(-110e6, 40e6), LOOP_UGF)
     yield "right-half-plane zero reads negative", got[0] < 0
 
+    # A SHORTED RESISTOR WITH A SECOND ZERO NEARBY
+    # Both zeros on the right as a complex pair of natural frequency 100 MHz: negative as well.
+    s = 2j * np.pi * FREQ
+    pair = (1 - s / (2 * np.pi * 100e6) * 1.4 + (s / (2 * np.pi * 100e6)) ** 2)
+    got = ampfit.placement(FREQ, response(1e15, 40e6, rhp_zero=1e15) * pair, LOOP_UGF)
+    yield "right-half-plane pair reads negative", abs(got[0] * LOOP_UGF / -100e6 - 1) < 0.05
+
     with tempfile.TemporaryDirectory() as folder:
         write(folder, "amp_buffer", response(34e6, 40e6))
         code, figures, _ = run(folder)

@@ -24,12 +24,21 @@ With the guesses, plain Newton converged at once at every code, corner and sampl
 
 A `save` line naming Q1's collector current, ahead of the first operating point, made that operating point fail outright at tt in `trim_tc` ("Transient op failed", trouble with an npn13G2), while the same deck without it converged at every code. The DC benches save everything now; the sweeps judge the npn by the sense voltage `vx - va` instead of the device current, which a sweep does not keep.
 
-## Still open
+## The analysis solves its own point
 
-The guesses are taken at 27 C. At -40 and 125 C a few operating points still fail from them, and the fallback transient then stops on "Timestep too small" with ngspice naming Q1's npn13G2 instance; in the fourth full signoff run that was `stb_core` at ss, -40 C, and `psrr` at ff, -40 C. The same message ends two 10 ms ramps at -40 C and one 10 us ramp of a mismatch sample, and it came at the same instant with reltol 1e-3, with trap integration and with gmin 1e-10 (hand runs of `startup_slow` at tt, -40 C). Which runs fail moves with small changes of the circuit, because each change moves the guesses. Twice the operating point landed with `vbg` at 0.83 V (`stb_buffer` and `stb_core` at ss, 125 C), which the benches refuse. A ramp of the supply in the fallback transient (`optran ... 10u`) replaced an abrupt one, which stopped the same way more often.
+`psrr` at ss, 125 C read 6.9 dB at `vref` against 67.8 dB at `vbg`. Its `op` had passed the operating-point check (vref 0.9054 V, npn on), but `ac` solved its own operating point again, and with `keepopinfo` every bias device of that point carried no current (Q1 at -2e-46 A): the figure was the zero-current state's. An earlier `op` says nothing about the point that an `ac`, `dc` or `tran` used.
 
-`psrr` at ss, 125 C reads 6.9 dB at `vref` against 67.8 dB at `vbg` in the same run. Its operating point came from the fallback transient, and it passes `op_check.ctl` (vref 0.9054 V, 0.56 mV off `vbg`, npn on), so the cause is not known: a buffer node left unsettled by the transient, or a real loss of the buffer's rejection at that corner. It stays on `signoff/pending`.
+- Each AC bench now carries three probes, B sources that multiply `vref`, `vbg` and `vx - va` by a tick source of dc 0 and ac 1. The ac value of a probe is its net's dc level at the point that the sweep itself used, read by nets alone, so it survives extraction. `benches/op_ac.ctl` reads them from the sweep's plot and holds them to `op_check.ctl`. `loopgain.ctl` does so after each of its two sweeps, and the stability benches after their open-loop sweep.
+- `kick` judges the state of its own transient just before the kick.
+- The DC benches read `vref` and `vx - va` from the `op` or the sweep that makes the figure.
+- `tests/cases/op_ac_moved.sp` must fail: its `op` is the working state, then a source moves, so the `ac` lands elsewhere. `op_ac_known.sp` reads the ac point back where the `op` before it sat somewhere else.
+
+With that, `psrr` at ss_cold, 125 C read 69.2 dB at a checked point (signoff sim, schematic).
+
+## Nets that extraction renames
+
+A nodeset on a net that the netlist does not have stops ngspice. Extraction merges rppd units in series and gives the nets between them generated names, so `sim/gen_nodeset.py` leaves out every net that only joins rppd units (the OTA's and the buffer's Rz strings).
 
 ## Benches that set their own temperature
 
-`trim_tc` and `trim_steps` set 27 C in their control blocks, where the specification trims. signoff runs ss_cold at -40 C and ff_hot at 125 C and refused both decks there ("the deck ran at 27 C"; second full signoff run). The project's own trim rows now say `at = {temp = 27}`, so signoff runs `trim_steps` at 27 C and the deck no longer sets it. The locked rows of `trim_tc` can't say so; they are on `signoff/pending` with a 'tool:' reason, and `make tc-corners` runs the deck at ss and ff outside signoff.
+`trim_tc` and `trim_steps` trim at 27 C, where the specification trims, and every row that runs them says `at = {temp = 27}`; `trim_tc` sweeps -40 to 125 C itself. The locked file first ran the `trim_tc` rows at the corner's own temperature, which signoff refused ("the deck ran at 27 C"), and now runs them at 27 C at each process corner and supply.

@@ -1,0 +1,15 @@
+# The core OTA's bias inside the core loop
+
+The core OTA takes its bias from two npn units at Q1's VBE (`ib_ota`), a PTAT current, so that its gm tracks Rz over temperature. The same node makes the bias follow `va` at the loop's own frequencies: a change of `vgp` moves the core current, `va` moves by VT times its relative change, and every current of the OTA, the output sink included, moves by a factor exp(dva/VT). That is a second path around the OTA, and it shows in every measurement of the loop.
+
+## What the runs show
+
+- The OTA's open-loop response in the whole circuit (`stb_core`, its third sweep) has a pole near 0.25 times the loop's crossover and a zero near 1.1 to 1.3 times it, besides the nulling zero and the second pole. `benches/ampfit.py` fits two zeros and three poles and cannot place the nulling zero: the full signoff run on the extracted core and OTA printed zeros from -23 to +43 times the crossover.
+- In a hand run of `stb_core` at tt, 27 C (extracted core and OTA), a 100 pF bench capacitor from `ib_ota` to vdd, which holds the bias quiet above a few kHz, moved the phase margin at codes 0, 8 and 15 from 62.0, 58.6 and 57.1 degrees to 77.4, 71.6 and 68.9, and the fit then placed the zero at 3.71, 2.99 and 2.56 times the crossover and the second pole at 5.8. With 30 pF the margins were 79.8, 73.0 and 69.7 degrees, but the zero was not yet placed (4.1 to 6.6).
+- The same path makes the start-up overshoot worse: when the core overshoots, `va` rises and the OTA's output sink pulls `vgp` further down (`doc/notes/startup-overshoot.md`).
+
+## First attempt at a fix
+
+An RC filter in the OTA's bias mirror: four 0.5/10 PMOS in series as a 1 to 2 MOhm resistor from the bias diode `ib` to the mirror gates, a 5 pF MIM capacitor on those gates to vdd, and a switch that bridges the resistor while `run` is low, so that the bias follows the core during power-up. The filter holds the bias at its value at release, which is about half of the final one, and the OTA then waited for it: `startup` took 26.5 to 33.2 us at tt (-40, 27 and 125 C, schematic), against 20 us allowed. The change was not kept.
+
+A filter of the bias must therefore come with a start-up that releases into a full bias, or the PTAT share must come from a node that the loop does not move. Both are open, and `fz_core`, `fnd_core` and `pm_core` stay on `signoff/pending`.
