@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Nulling zero and second pole of an amplifier, fitted from its open-loop ac response.
+"""Nulling zero and second pole of an amplifier, fitted from the two sweeps of a loop-gain probe.
 
-Reads every amp_* that a stability deck wrote with wrdata (frequency, the amplifier's
-response and the loop's crossover as a constant column) from the run folder, and prints
-fz_ratio and fnd_ratio for each, both over the loop's crossover.
+A stability deck writes, for each sweep of loopgain.ctl (voltage injection to amp_v_NAME,
+current injection to amp_i_NAME), the nets on both sides of the cut, the amplifier's
+differential input, the current through the probe's source and the loop's crossover. The
+amplifier, with everything on the drive side of the cut, is a two-port there: the two sweeps
+give its gain and output impedance, and the load on the sense side closes it. This script fits
+that loaded response and prints fz_ratio and fnd_ratio for each NAME, over the loop's crossover.
 """
 import glob
 import os
@@ -53,32 +56,54 @@ def placement(freq, response, loop_ugf):
     return np.sign(zero.real) * abs(zero) / loop_ugf, min(left_poles) / loop_ugf
 
 
-def read(path):
+def sweep(path):
+    """Frequency, drive, sense, differential input, probe current and crossover of one sweep."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] < 5 or data.shape[0] < 10:
-        raise ValueError(f"{path}: expected columns frequency, re, im, frequency, loop crossover")
-    freq, response, loop_ugf = data[:, 0], data[:, 1] + 1j * data[:, 2], data[0, 4]
-    if not np.all(np.isfinite(data)) or loop_ugf <= 0:
-        raise ValueError(f"{path}: values not finite or no crossover")
-    return freq, response, loop_ugf
+    if data.shape[1] != 15 or data.shape[0] < 10:
+        raise ValueError(f"{os.path.basename(path)}: expected five complex columns")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{os.path.basename(path)}: values not finite")
+    columns = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(5)]
+    return data[:, 0], columns[:4], data[0, 13]
+
+
+def read(path_v, path_i):
+    """The loaded amplifier's response from the voltage and the current injection sweeps.
+
+    With vo = A vd - Z io, io = -i(vloop) - injected current, the two sweeps give A and Z at each
+    frequency; the sense side's load ZL = v(sense) / -i(vloop) then gives A ZL / (ZL + Z)."""
+    freq, (drive_v, sense_v, vd_v, probe_v), loop_ugf = sweep(path_v)
+    freq_i, (drive_i, sense_i, vd_i, probe_i), loop_ugf_i = sweep(path_i)
+    if len(freq_i) != len(freq) or not np.allclose(freq_i, freq) or loop_ugf_i != loop_ugf:
+        raise ValueError("the two sweeps do not match")
+    if loop_ugf <= 0:
+        raise ValueError("no crossover")
+    out_v, out_i = -probe_v, -probe_i - 1
+    det = -vd_v * out_i + vd_i * out_v
+    if np.any(det == 0) or np.any(probe_v == 0):
+        raise ValueError("the two sweeps do not determine the amplifier")
+    gain = (-drive_v * out_i + drive_i * out_v) / det
+    impedance = (vd_v * drive_i - vd_i * drive_v) / det
+    load = sense_v / -probe_v
+    return freq, gain * load / (load + impedance), loop_ugf
 
 
 def main(folder):
-    paths = sorted(glob.glob(os.path.join(folder, "amp_*")))
-    if not paths:
-        print(f"ampfit: no amp_* in {folder}")
+    names = sorted(os.path.basename(p)[len("amp_v_"):] for p in glob.glob(os.path.join(folder, "amp_v_*")))
+    if not names:
+        print(f"ampfit: no amp_v_* in {folder}")
         return 1
     figures, misses = [], []
-    for path in paths:
+    for name in names:
         try:
-            response = read(path)
+            response = read(os.path.join(folder, "amp_v_" + name), os.path.join(folder, "amp_i_" + name))
         except (ValueError, OSError) as error:
-            print(f"ampfit: {os.path.basename(path)}: {error}")
+            print(f"ampfit: {name}: {error}")
             return 1
         try:
-            figures.append((os.path.basename(path), *placement(*response)))
+            figures.append((name, *placement(*response)))
         except (ValueError, np.linalg.LinAlgError) as error:
-            misses.append(f"ampfit: {os.path.basename(path)}: {error}")
+            misses.append(f"ampfit: {name}: {error}")
 
     # One response that the model can't place takes every figure of the run away, so that the
     # rows fail as not measured while the deck's own figures (phase margin, crossover) stand.

@@ -4,11 +4,12 @@ maypole-ref buffer loop gain, code 8, 2 pF load
 Vdd vdd 0 {vdd}
 
 * TRIM PINS AT CODE 8
-* The operating point and the AC sweeps take the dc level. The 100 ns edge serves a transient.
-Vtrim3 trim3_drive 0 dc {vdd} pwl(0 0 100n {vdd})
-Vtrim2 trim2_drive 0 dc 0 pwl(0 0 100n 0)
-Vtrim1 trim1_drive 0 dc 0 pwl(0 0 100n 0)
-Vtrim0 trim0_drive 0 dc 0 pwl(0 0 100n 0)
+* Plain dc levels: a transient form would start the pins at zero inside ngspice's fallback
+* transient, which then solved code 0's point (ss_cold, 125 C).
+Vtrim3 trim3_drive 0 {vdd}
+Vtrim2 trim2_drive 0 0
+Vtrim1 trim1_drive 0 0
+Vtrim0 trim0_drive 0 0
 Rtrim3 trim3_drive trim3 1k
 Rtrim2 trim2_drive trim2 1k
 Rtrim1 trim1_drive trim1 1k
@@ -21,15 +22,8 @@ Xcore vdd 0 vgp va tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 Xtrim vdd 0 trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + tap11 tap12 tap13 tap14 tap15 va vsel vsa bgr_trim
 Xota vdd 0 vsel vsa vgp ib_ota run bgr_ota
-Xbuf vdd 0 buf_in buf_fb loop_drive ib_buf bgr_buffer
+Xbuf vdd 0 vbg loop_sense loop_drive ib_buf bgr_buffer
 Xstart vdd 0 vgp vx va run bgr_startup
-
-* OPEN-LOOP PROBE
-* A source in series with the buffer's input and a switch in its feedback: the switch is 1 mOhm
-* for the loop gain, and 1 MOhm with fb held at ac ground for the open-loop response.
-Vexcite buf_in vbg dc 0 ac 0
-Ropen loop_sense buf_fb 1m
-Copen buf_fb 0 1e-18
 
 * WIRE LOADS OF THE TOP LEVEL
 Xw_vgp vgp 0 cparasitic c=30f
@@ -70,19 +64,17 @@ set num_threads=1
 .include loopgain.ctl
 
 .control
-* OPEN-LOOP RESPONSE
-* benches/ampfit.py fits its nulling zero and second pole after the run.
-alter vloop acmag=0
-alter iloop acmag=0
-alter vexcite acmag=1
-alter ropen 1meg
-alter copen 1
-ac dec 50 $loop_fstart $loop_fstop
-set op_plot = $curplot
-.include op_ac.ctl
-let amp_response = v(loop_drive)/(v(buf_in) - v(buf_fb))
-let amp_loop_ugf = 0*amp_response + $loop_ugf_hz
-wrdata amp_buffer amp_response amp_loop_ugf
+* AMPLIFIER RESPONSE
+* Both sweeps of the loop-gain probe are kept for benches/ampfit.py, which solves the buffer
+* as a two-port from them and fits its nulling zero and second pole after the run.
+setplot $loop_vplot
+let amp_vd = v(vbg) - v(loop_sense)
+let amp_ugf = 0*amp_vd + $loop_ugf_hz
+wrdata amp_v_buffer v(loop_drive) v(loop_sense) amp_vd i(vloop) amp_ugf
+setplot $loop_iplot
+let amp_vd = v(vbg) - v(loop_sense)
+let amp_ugf = 0*amp_vd + $loop_ugf_hz
+wrdata amp_i_buffer v(loop_drive) v(loop_sense) amp_vd i(vloop) amp_ugf
 .endc
 
 .end

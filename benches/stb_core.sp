@@ -5,12 +5,12 @@ Vdd vdd 0 {vdd}
 Cload vref 0 2p
 
 * TRIM PINS
-* The dc value sets the code for the operating point; the control part alters it with the
-* 100 ns edge of each source.
-Vtrim3 trim3_drive 0 dc {vdd} pwl(0 0 100n {vdd})
-Vtrim2 trim2_drive 0 dc 0 pwl(0 0 100n 0)
-Vtrim1 trim1_drive 0 dc 0 pwl(0 0 100n 0)
-Vtrim0 trim0_drive 0 dc 0 pwl(0 0 100n 0)
+* The control part sets the code by each source's dc value. A transient form would start the
+* pins at zero inside ngspice's fallback transient, which then solved code 0's point.
+Vtrim3 trim3_drive 0 dc {vdd}
+Vtrim2 trim2_drive 0 dc 0
+Vtrim1 trim1_drive 0 dc 0
+Vtrim0 trim0_drive 0 dc 0
 Rtrim3 trim3_drive trim3 1k
 Rtrim2 trim2_drive trim2 1k
 Rtrim1 trim1_drive trim1 1k
@@ -24,17 +24,9 @@ Xcore vdd 0 loop_sense va tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap1
 + tap13 tap14 tap15 vbg vx ib_ota ib_buf bgr_core
 Xtrim vdd 0 trim0 trim1 trim2 trim3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + tap11 tap12 tap13 tap14 tap15 va vsel vsa bgr_trim
-Xota vdd 0 ota_inp ota_inn loop_drive ib_ota run bgr_ota
+Xota vdd 0 vsel vsa loop_drive ib_ota run bgr_ota
 Xbuf vdd 0 vbg vref vref ib_buf bgr_buffer
 Xstart vdd 0 loop_sense vx va run bgr_startup
-
-* OPEN-LOOP PROBE
-* A source in series with the OTA's non-inverting input and a switch in its inverting one: the
-* switch is 1 mOhm for the loop gain, and 1 MOhm with the input held at ac ground for the
-* open-loop response.
-Vexcite ota_inp vsel dc 0 ac 0
-Ropen vsa ota_inn 1m
-Copen ota_inn 0 1e-18
 
 * WIRE LOADS OF THE TOP LEVEL
 Xw_vgp loop_sense 0 cparasitic c=30f
@@ -89,13 +81,6 @@ foreach code 0 8 15
   alter vtrim1 dc = level1
   alter vtrim2 dc = level2
   alter vtrim3 dc = level3
-  alter @vtrim0[pwl] = [ 0 0 100n $&level0 ]
-  alter @vtrim1[pwl] = [ 0 0 100n $&level1 ]
-  alter @vtrim2[pwl] = [ 0 0 100n $&level2 ]
-  alter @vtrim3[pwl] = [ 0 0 100n $&level3 ]
-  alter vexcite acmag=0
-  alter ropen 1m
-  alter copen 1e-18
   alter vloop acmag=1
   echo "code $code"
 .endc
@@ -103,19 +88,17 @@ foreach code 0 8 15
 .include loopgain.ctl
 
 .control
-* OPEN-LOOP RESPONSE
-* benches/ampfit.py fits its nulling zero and second pole after the run.
-  alter vloop acmag=0
-  alter iloop acmag=0
-  alter vexcite acmag=1
-  alter ropen 1meg
-  alter copen 1
-  ac dec 50 $loop_fstart $loop_fstop
-  set op_plot = $curplot
-  .include op_ac.ctl
-  let amp_response = v(loop_drive)/(v(ota_inp) - v(ota_inn))
-  let amp_loop_ugf = 0*amp_response + $loop_ugf_hz
-  wrdata amp_code_$code amp_response amp_loop_ugf
+* AMPLIFIER RESPONSE
+* Both sweeps of the loop-gain probe are kept for benches/ampfit.py, which solves the OTA as a
+* two-port from them and fits its nulling zero and second pole after the run.
+  setplot $loop_vplot
+  let amp_vd = v(vsel) - v(vsa)
+  let amp_ugf = 0*amp_vd + $loop_ugf_hz
+  wrdata amp_v_code_$code v(loop_drive) v(loop_sense) amp_vd i(vloop) amp_ugf
+  setplot $loop_iplot
+  let amp_vd = v(vsel) - v(vsa)
+  let amp_ugf = 0*amp_vd + $loop_ugf_hz
+  wrdata amp_i_code_$code v(loop_drive) v(loop_sense) amp_vd i(vloop) amp_ugf
 end
 .endc
 

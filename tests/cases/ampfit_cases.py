@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Known answers for benches/ampfit.py, with responses typed out here from their poles and zeros."""
+"""Known answers for benches/ampfit.py: an amplifier typed out from its poles and zeros, closed
+around a 2 pF load, and the two sweeps that a loop-gain probe would see of it."""
 import os
 import subprocess
 import sys
@@ -24,9 +25,17 @@ def response(zero, pole, rhp_zero=75e6, third=150e6, gain=1.6e5, dominant=100.0)
                * (1 + s / (2 * np.pi * third))))
 
 
-def write(folder, name, values, loop_ugf=LOOP_UGF):
-    data = np.column_stack([FREQ, values.real, values.imag, FREQ, np.full(FREQ.shape, loop_ugf)])
-    np.savetxt(os.path.join(folder, name), data)
+def write(folder, name, gain, loop_ugf=LOOP_UGF, output=1.0):
+    """The probe's two sweeps of an amplifier with gain A and output resistance Z driving a 2 pF
+    load on the sense side, fed back whole: vs = 1/(1 + A + Z/ZL) with voltage injection and
+    Z/(1 + A + Z/ZL) with current injection, vo = vs - 1 and vs, i(vloop) = -vs/ZL."""
+    load = 1 / (2j * np.pi * FREQ * 2e-12)
+    common = 1 + gain + output / load
+    for kind, sense in (("v", 1 / common), ("i", output / common)):
+        drive = sense - 1 if kind == "v" else sense
+        columns = [drive, sense, -sense, -sense / load, np.full(FREQ.shape, loop_ugf + 0j)]
+        data = np.column_stack([FREQ] + [part for c in columns for part in (c.real, c.imag, FREQ)])
+        np.savetxt(os.path.join(folder, f"amp_{kind}_{name}"), data[:, :15])
 
 
 def run(folder):
@@ -59,8 +68,17 @@ def cases():
     got = ampfit.placement(FREQ, response(1e15, 40e6, rhp_zero=1e15) * pair, LOOP_UGF)
     yield "right-half-plane pair reads negative", abs(got[0] * LOOP_UGF / -100e6 - 1) < 0.05
 
+    # TWO-PORT SOLVE
+    # With 1 kOhm of output resistance into the 2 pF load the loaded gain is A/(1 + jw 1k 2p), a
+    # pole at 80 MHz that a slip in a sign or a factor of the solve would move or remove.
     with tempfile.TemporaryDirectory() as folder:
-        write(folder, "amp_buffer", response(34e6, 40e6))
+        write(folder, "buffer", response(34e6, 40e6), output=1e3)
+        _, loaded, _ = ampfit.read(os.path.join(folder, "amp_v_buffer"), os.path.join(folder, "amp_i_buffer"))
+        expect = response(34e6, 40e6) / (1 + 2j * np.pi * FREQ * 1e3 * 2e-12)
+        yield "loaded gain from the two sweeps", np.max(np.abs(loaded / expect - 1)) < 1e-4
+
+    with tempfile.TemporaryDirectory() as folder:
+        write(folder, "buffer", response(34e6, 40e6))
         code, figures, _ = run(folder)
         yield "printed figures", code == 0 and abs(figures["fz_ratio"][0] - 34e6 / LOOP_UGF) < 0.06
 
@@ -69,20 +87,26 @@ def cases():
         code, _, _ = run(folder)
         yield "no response file fails", code != 0
     with tempfile.TemporaryDirectory() as folder:
-        with open(os.path.join(folder, "amp_buffer"), "w") as handle:
+        with open(os.path.join(folder, "amp_v_buffer"), "w") as handle:
             handle.write("1e3 0.5\nnot a number\n")
         code, _, _ = run(folder)
         yield "garbled file fails", code != 0
     with tempfile.TemporaryDirectory() as folder:
-        write(folder, "amp_buffer", response(34e6, 40e6), loop_ugf=0.0)
+        write(folder, "buffer", response(34e6, 40e6), loop_ugf=0.0)
         code, _, _ = run(folder)
         yield "missing crossover fails", code != 0
+
+    with tempfile.TemporaryDirectory() as folder:
+        write(folder, "buffer", response(34e6, 40e6))
+        os.remove(os.path.join(folder, "amp_i_buffer"))
+        code, _, _ = run(folder)
+        yield "missing current-injection sweep fails", code != 0
 
     # ONE RESPONSE THAT CAN'T BE PLACED
     # A flat response never crosses unity: no figure at all may be printed for the run.
     with tempfile.TemporaryDirectory() as folder:
-        write(folder, "amp_code_0", response(34e6, 40e6))
-        write(folder, "amp_code_8", np.full(FREQ.shape, 0.5 + 0j))
+        write(folder, "code_0", response(34e6, 40e6))
+        write(folder, "code_8", np.full(FREQ.shape, 0.5 + 0j))
         code, figures, _ = run(folder)
         yield "one unplaced response prints nothing", code == 0 and not figures
 

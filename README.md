@@ -17,46 +17,54 @@ maypole-ref is a buffered 0.900 V bandgap reference on IHP SG13G2 for 2 pF ADC r
 
 ## Results
 
-Figures of the schematic netlists (no cell is drawn or extracted yet) from `signoff run signoff/bgr.toml` as `make test` runs it, unless a row names `make tc-corners`. Corners: tt 3.3 V; ss_cold ss, 2.7 V, wcs resistors, capacitors and npn; ff_hot ff, 3.6 V, bcs. Open rows are listed with their reasons in `signoff/pending`.
+Figures from `signoff run signoff/bgr.toml` as `make test` runs it: the core and its OTA are the drawn cells, simulated from their extracted netlists (Magic's extraction, capacitance only), while the trim tree, buffer and start-up are schematic. Rows marked (schematic) are the buffer's alone. Corners: tt 3.3 V; ss_cold ss, 2.7 V, wcs resistors, capacitors and npn; ff_hot ff, 3.6 V, bcs. Every open row is on `signoff/pending` with its reason.
 
 | Row | Limit | Result | State |
 |---|---|---|---|
 | `vout_typ` | 0.8865 to 0.9135 V at tt, 27 C | 0.9010 V | met |
 | `vout_corners` | 0.8325 to 0.9675 V | 0.8924 to 0.9057 V | met |
-| `tc` | at most 60 ppm/C after one trim at 27 C | tt 14.6 to 15.0; ss 20.3 to 20.6 and ff 38.0 to 38.9 (`make tc-corners`) | open: signoff refuses the ss and ff runs |
-| `tc_mc` | at most 80 ppm/C, 30 samples | 11.0 to 45.3 | met |
-| `vout_low`, `vout_high` | 0.8865 to 0.9135 V after trim | tt 0.8987 to 0.9011 V; ss and ff 0.8924 to 0.8986 V (`make tc-corners`) | open: as `tc` |
-| `vout_low_mc`, `vout_high_mc` | 0.8865 to 0.9135 V, 30 samples | 0.8918 to 0.9035 V | met |
-| `vout_untrimmed` (stretch) | reported | 0.8645 to 0.9244 V over 30 samples | reported |
-| `pm_buffer` | at least 60 deg | 65.0 to 74.5 deg in 8 of 9 runs | open: ss_cold, 125 C refused (operating point at 0.83 V) |
-| `pm_core` | at least 55 deg | 56.2 to 74.9 deg, codes 0, 8, 15, in 7 of 9 runs | open: no operating point at ss_cold, -40 and 125 C |
-| `startup` | at most 20 us | tt 11.4 to 15.2 us, ss 14.4 to 16.3 us, ff 10.4 to 14.2 us | met |
-| `startup_mc` | at most 20 us, 8 samples at -40 and 125 C | 11.4 to 15.2 us in 15 of 16 samples | open: one sample stops on Timestep too small |
-| `psrr` | at least 50 dB at 1 kHz | 62.0 to 68.8 dB in 7 of 9 runs; 6.9 dB at ss_cold, 125 C | open: see `signoff/pending` |
+| `tc` | at most 60 ppm/C after one trim at 27 C | 14.6 to 38.9 ppm/C at nine process and supply points | met |
+| `tc_mc` | at most 80 ppm/C, 30 samples | 10.4 to 41.2 ppm/C | met |
+| `vout_low`, `vout_high` | 0.8865 to 0.9135 V after trim | 0.8924 to 0.9011 V | met |
+| `vout_low_mc`, `vout_high_mc` | 0.8865 to 0.9135 V, 30 samples | 0.8915 to 0.9043 V | met |
+| `vout_untrimmed` (stretch) | reported | 0.8763 to 0.9292 V over 30 samples | reported |
+| `pm_buffer` (schematic) | at least 60 deg | 65.7 to 75.1 deg in 7 of 9 runs | open: two operating points |
+| `pm_core` | at least 55 deg | 50.8 to 62.2 deg in 5 of 9 runs | missed |
+| `startup` | at most 20 us | 10.9 to 16.5 us | met |
+| `startup_mc` | at most 20 us, 8 samples at -40 and 125 C | 11.8 to 14.8 us | met |
+| `psrr` | at least 50 dB at 1 kHz | 61.6 to 66.9 dB | met |
 | `idd` | at most 200 uA at tt, 27 C | 127.9 uA | met |
 | `model` | within 1.5 mV | no model yet | open |
-| `gbw_buffer` (stretch) | at least 10 MHz | 10.2 to 13.5 MHz in 8 of 9 runs | reported |
-| `kick` (stretch) | at most 0.1 mV after 1 us | 0.2 uV or less at the three corners | reported |
+| `gbw_buffer` (stretch) | at least 10 MHz | 10.6 to 14.1 MHz in 7 of 9 runs | reported |
+| `kick` (stretch) | at most 0.1 mV after 1 us | 0.3 uV or less | reported |
 | `trim_step_max`, `trim_monotonic` | steps 0.1 to 0.9% | 0.78 to 0.87% | met |
-| `trim_span_low`, `trim_span_high` | at least 6% | 6.16 to 6.23% | met |
-| `startup_slow` | 0.8325 to 0.9675 V after a 10 ms ramp | 0.892 to 0.906 V in 7 of 9 runs | open: two runs stop on Timestep too small at -40 C |
-| `startup_dead`, `startup_dead_mc` | 0.8325 to 0.9675 V after release from zero current | 0.878 to 0.912 V | met |
-| `vref_peak_v` (printed, no row) | none | 2.19 to 2.87 V for about 1 us in the 10 us ramp | open in `doc/design_review.rst` |
-| `fz_buffer`, `fnd_buffer` | 2.5 to 3.5; at least 3.5 | 2.66 to 3.22; 4.19 to 4.65 in 8 of 9 runs | open: as `pm_buffer` |
-| `fz_core`, `fnd_core` | 2.5 to 3.5; at least 4.5 | 2.72 to 5.92; 5.89 to 9.78 in 7 of 9 runs | `fz_core` missed; as `pm_core` |
+| `trim_span_low`, `trim_span_high` | at least 6% | 6.17 to 6.23% | met |
+| `startup_peak`, `startup_peak_mc` | at most 1.0 V | 2.19 to 2.87 V | missed |
+| `startup_slow` | 0.8325 to 0.9675 V after a 10 ms ramp | 0.892 to 0.906 V in 6 of 9 runs | open: three runs at -40 C stop |
+| `startup_dead`, `startup_dead_mc` | 0.8325 to 0.9675 V after release from zero current | 0.886 to 0.919 V | met |
+| `fz_buffer`, `fnd_buffer` (schematic) | 2.5 to 3.5; at least 3.5 | fitted zero mostly in the right half plane | missed |
+| `fz_core`, `fnd_core` | 2.5 to 3.5; at least 4.5 | no consistent fit | missed |
 
-The rows from `trim_step_max` on are the project's own (`signoff/bgr.toml`). A whole `bash .ci/run` took 5 min 9 s on 8 cores from a clean clone.
+The rows from `trim_step_max` on are the project's own (`signoff/bgr.toml`). The drawn cells have configurations of their own, which end SIGNOFF PASS:
+
+| Configuration | Row | Result |
+|---|---|---|
+| `signoff/bgr_core.toml` | `vbg_block`: vbg of the core alone where tap8 balances va, 0.8325 to 0.9675 V | 0.8970 to 0.9039 V (extracted); drc, lvs, pex; fault `q2_open` caught by lvs |
+| `signoff/bgr_ota.toml` | `ota_gain`: open-loop gain into 6.5 pF, at least 90 dB | 112.8 to 140.7 dB (extracted); drc, lvs, pex |
+
+Outside CI: `make mc-300` (300 samples of `trim_tc`, `doc/notes/mc-300.md`) gives 10.4 to 81.7 ppm/C, one sample over 80; `make crossings` (`doc/notes/crossings.md`) finds the buffer's placement out of its rows at two crossings.
 
 ## Running it
 
 The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ```
+make layout  # the two drawn cells in build/layout, and the core's netlist for simulation
 make sim     # the whole reference at typical: vref, supply current, start-up time, trimmed TC
-make test    # the measurement tests in tests/cases, then signoff run signoff/bgr.toml
+make test    # the measurement tests in tests/cases, LU.b, then signoff run on every configuration
 ```
 
-`bash .ci/run` is what CI runs: it installs what is missing, runs `make test` and prints `signoff/pending`.
+`bash .ci/run` is what CI runs: it installs what is missing, runs `make test` and prints `signoff/pending`. The machine also needs Magic, netgen and KLayout, and Python 3 with numpy and the klayout module.
 
 Design runs outside CI:
 
@@ -65,17 +73,19 @@ Design runs outside CI:
 | `make npn-sweep` | Q1/Q2 and the resistor units around an ideal loop, -40 to 125 C, codes 0, 8 and 15 |
 | `make trim-table` | output at all 16 codes at 27 C, tt, 3.3 V |
 | `make dead-start` | release from the zero-current state at tt, -40, 27 and 125 C |
-| `make mc-300` | trim_tc over 300 mismatch samples (not yet recorded) |
-| `make tc-corners` | trim_tc at the ss and ff process corners, 2.7, 3.3 and 3.6 V, trimmed at 27 C, outside signoff (part of `make test`; see below) |
+| `make mc-300` | trim_tc over 300 mismatch samples at tt (`doc/notes/mc-300.md`) |
+| `make crossings` | each block's shortest bench where the specification's ranges cross (`doc/notes/crossings.md`) |
+| `make tc-corners` | trim_tc at the ss and ff process corners, 2.7, 3.3 and 3.6 V, through `sim/run.sh` |
+| `make plots` | `doc/bgr_core.png` and `doc/bgr_ota.png` from the built GDS |
 
 ## Blocks
 
 | Block | Ports | File |
 |---|---|---|
 | `bgr_top` | `vdd vss trim0 trim1 trim2 trim3 vref` | `spice/bgr_top.spice` |
-| `bgr_core` | `vdd vss vgp va tap0 … tap15 vbg vx ib_ota ib_buf` | `spice/bgr_core.spice`, resistor strings typed out by `spice/gen_units.py` into `spice/bgr_units.spice` |
+| `bgr_core` | `vdd vss vgp va tap0 … tap15 vbg vx ib_ota ib_buf` | `spice/bgr_core.spice`, resistor strings typed out by `spice/gen_units.py` into `spice/bgr_units.spice`; layout `layout/bgr_core.tcl` |
 | `bgr_trim` | `vdd vss trim0 … trim3 tap0 … tap15 va vsel vsa` | `spice/bgr_trim.spice` |
-| `bgr_ota` | `vdd vss inp inn out ib run` | `spice/bgr_ota.spice` |
+| `bgr_ota` | `vdd vss inp inn out ib run` | `spice/bgr_ota.spice`; layout `layout/bgr_ota.tcl` |
 | `bgr_buffer` | `vdd vss in fb out ib` | `spice/bgr_buffer.spice` |
 | `bgr_startup` | `vdd vss vgp vx va run` | `spice/bgr_startup.spice` |
 
@@ -87,22 +97,39 @@ Benches are plain ngspice decks in `benches/`, run by `signoff` at the corners o
 
 | Bench | Analysis | Prints |
 |---|---|---|
-| `trim_tc` | DC: binary search at 27 C for the code nearest 0.900 V, then 27 to 125 C and 27 to -40 C at that code | `code tc_ppm vout_min_v vout_max_v vout_untrimmed_v iq1_ua` |
+| `trim_tc` | DC: binary search at 27 C for the code nearest 0.900 V, then 27 to 125 C and 27 to -40 C at that code | `code tc_ppm vout_min_v vout_max_v vout_untrimmed_v sense_mv` |
 | `trim_steps` | DC: all 16 codes at 27 C | `trim_step_max_pct trim_step_min_pct trim_span_low_pct trim_span_high_pct` |
 | `startup` | transient: 10 us ramp of vdd, code 8, 2 pF | `t_settle_us vout_v idd_ua vref_peak_v` |
-| `startup_slow` | transient: 10 ms ramp | `vout_slow_v` |
-| `startup_dead` | transient: release of `vgp` from vdd with the supply up | `vout_dead_v t_release_us` |
-| `stb_buffer` | AC loop gain at the buffer's `fb`, Tian's method, loop closed at DC | `pm_deg ugf_mhz fz_ratio fnd_ratio` |
-| `stb_core` | AC loop gain at `vgp`, codes 0, 8 and 15 | `pm_deg ugf_mhz fz_ratio fnd_ratio` |
+| `startup_slow` | transient: 10 ms ramp | `vout_slow_v vref_peak_v` |
+| `startup_dead` | transient: release of `vgp` from vdd with the supply up | `vout_dead_v vref_peak_v t_release_us` |
+| `stb_buffer` | AC loop gain at the buffer's `fb`, Tian's method, loop closed at DC; `benches/ampfit.py` after the run | `pm_deg ugf_mhz fz_ratio fnd_ratio` |
+| `stb_core` | AC loop gain at `vgp`, codes 0, 8 and 15; `benches/ampfit.py` after the run | `pm_deg ugf_mhz fz_ratio fnd_ratio` |
+| `core_block` | DC: `bgr_core` alone, gate line swept from the bench, vbg where tap8 balances va | `vbg_v` |
+| `ota_block` | AC: `bgr_ota` alone into 6.5 pF, loop closed at DC only | `ota_gain_db` |
 | `psrr` | AC from vdd to `vref` and to `vbg` | `psrr_1k_db psrr_core_1k_db` |
 | `kick` | transient: 100 fC into the 2 pF load | `err_1us_mv` |
 
 The DC and AC benches start Newton from `benches/op_nodeset.inc`, the nets of a settled power-up at 2.7 and 3.6 V written as straight lines in vdd, which `sim/gen_nodeset.py` types out and `make units` checks (`doc/notes/bench-operating-point.md`).
 
-`signoff` runs each corner at its own temperature, so at ss_cold and ff_hot it refuses `trim_tc`, which trims at 27 C as the specification asks and then sweeps -40 to 125 C itself. The rows `tc`, `vout_low` and `vout_high` at those two corners therefore stay in `signoff/pending` with a reason that starts with 'tool:', and `make tc-corners` runs the same deck at those process corners with ngspice (`sim/run.sh`) and prints its figures, which the pending rows quote.
+`trim_tc` trims at 27 C as the specification asks and then sweeps -40 to 125 C itself, so its rows run it at 27 C at each process corner and supply.
 
-Every start-up run checks, before it prints any figure, that `vref` ended between 0.8325 and 0.9675 V, that the npn conduct (`vx - va` of at least 50 mV) and that the buffer balances within 5 mV, so a part that stalls can't pass on its own final value. `psrr`, `kick` and `stb_buffer` apply the same check (`benches/op_check.ctl`) to their operating point. `t_settle_us` counts from the start of the ramp to the last time `vref` leaves 1% of its final value; idle current is taken from the settled transient.
+Every figure is judged at the operating point of the analysis that made it. Every start-up run checks, before it prints any figure, that `vref` ended between 0.8325 and 0.9675 V, that the npn conduct (`vx - va` of at least 50 mV) and that the buffer balances within 5 mV, so a part that stalls can't pass on its own final value (`benches/op_check.ctl`). `kick` applies the same check to its own transient, and each AC sweep to its own operating point, read by probes whose ac value is the dc level of a net (`benches/op_ac.ctl`). The benches judge nets only, never devices by name, because extraction renames devices. `t_settle_us` counts from the start of the ramp to the last time `vref` leaves 1% of its final value; idle current is taken from the settled transient.
 
-The layout rules LU.b (N+ within 20 um of a substrate tie) and the wide-metal spacing rules are judged by the kit's DRC deck, which `signoff`'s drc runs on every drawn cell. The project writes no second checker of them. No cell is drawn yet.
+The nulling zero and the second pole of each amplifier are fitted from the two sweeps of its loop-gain probe: the amplifier, with everything on the drive side of the cut, is solved as a two-port and closed by the sense side's load, and a two-zero, three-pole model is fitted to that response (`benches/ampfit.py`, tests in `tests/cases/ampfit_cases.py`).
+
+Planted faults are patches applied to a copy by signoff: `cc_slip` (the buffer's Cc at a tenth) and `rz_short` (Cc wired past the buffer's Rz) in `signoff/bgr.toml`, and `q2_open` (one Q2 unit left unconnected in the layout script, caught by lvs) in `signoff/bgr_core.toml`.
+
+## Layout
+
+`bgr_core` and `bgr_ota` are drawn by one Magic Tcl script each, from the kit's device generators (the npn13G2 from the kit's cell library), and `make layout` writes their GDS to `build/layout`. signoff's drc (the kit's deck), lvs and pex run on both in CI.
+
+| Cell | Size | Matching |
+|---|---|---|
+| `bgr_core` | 283.4 x 181.4 um | the 27 matched npn in one common-centroid array with Q1's three at its centre and a dummy ring; mirror fingers interleaved 1234321 three times with end dummies; resistor rows of one rppd unit with R3 in the centre row, R2a and R2b symmetric about it and dummy units at the row ends |
+| `bgr_ota` | 217.9 x 93.8 um | input pair in one diffusion of ABBA fingers with end dummies, inside its own ring; folding sinks interleaved; Cc in two halves of 76 x 38 um (the kit's largest MIM is 5625 um2) |
+
+The whole-circuit rows simulate the core from `build/extracted_own/bgr_core.spice`: Magic's extraction with `selft=0` put back on every npn13G2 and the shorted dummies left out. Extraction keeps no instance parameters, and the kit's self-heating default and the shorted dummy npn both stop operating points (`doc/notes/npn-transient.md`). The dummies carry no current, and signoff's lvs drops them too.
+
+LU.b asks every part of an N+ area outside a well to lie within 20 um of a substrate tie. The kit's deck, which signoff's drc runs, tests only that the area touches that zone, so `make lub` runs the project's own check, `layout/check_lub.py`, on both cells; `tests/cases/lub_run.sh` holds its tests. The wide-metal spacing rules are in the kit's deck as the specification states them, and signoff's drc judges them; the project writes no second checker of them. `doc/bgr_core.png` and `doc/bgr_ota.png` are made by `make plots`.
 
 Design notes, one for each failure met on the way, are in `doc/notes/`, and the design review with the test or run for each finding is `doc/design_review.rst`.
