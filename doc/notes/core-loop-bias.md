@@ -12,4 +12,16 @@ The core OTA takes its bias from two npn units at Q1's VBE (`ib_ota`), a PTAT cu
 
 An RC filter in the OTA's bias mirror: four 0.5/10 PMOS in series as a 1 to 2 MOhm resistor from the bias diode `ib` to the mirror gates, a 5 pF MIM capacitor on those gates to vdd, and a switch that bridges the resistor while `run` is low, so that the bias follows the core during power-up. The filter holds the bias at its value at release, which is about half of the final one, and the OTA then waited for it: `startup` took 26.5 to 33.2 us at tt (-40, 27 and 125 C, schematic), against 20 us allowed. The change was not kept.
 
-A filter of the bias must therefore come with a start-up that releases into a full bias, or the PTAT share must come from a node that the loop does not move. Both are open, and `fz_core`, `fnd_core` and `pm_core` stay on `signoff/pending`.
+## Second attempt: the output sink alone
+
+Only the output sink carries the bias modulation straight into `vgp`; the first stage's bias scales a gain whose input is near zero. In a hand run of the schematic (signoff sim with `--schematic`, tt), the output sink's gates were fed from `vbn` through 1 MOhm, with 5 pF on them (an ideal resistor and capacitor, to learn whether it is worth drawing):
+
+| | pm_core, codes 0, 8, 15 (deg) | fz_core | fnd_core | startup (us), -40, 27, 125 C |
+| --- | --- | --- | --- | --- |
+| as built | 57.1 to 62.0 | no consistent fit | no consistent fit | 11.6 to 14.3 |
+| output sink filtered | 74.7 to 84.0 | 2.10 to 3.30 | 6.0 to 6.5 | 22.4 to 24.1 |
+| the same, bridged while `run` is low | 74.7 to 84.0 | 2.10 to 3.30 | 6.0 to 6.5 | 22.4 to 24.1 |
+
+The loop's margin and the placement come where they belong, but the filter's own 5 us settling shows in `vref` after power-up, past the 20 us allowed, and a bridge during the hold does not change that. The change was not kept.
+
+A filter of the bias must therefore come with a start-up that does not wait on it, or the PTAT share must come from a node that the loop does not move. Both are open, and `fz_core`, `fnd_core` and `pm_core` stay on `signoff/pending`.
