@@ -208,7 +208,9 @@ Review of the first cut
      - serious
      - Not fixed. With the figure measured from the OTA's response, the zero cannot be placed at
        all, because the OTA's bias follows ``va`` at the loop's frequencies. Holding that bias
-       quiet in a bench run gave a zero at 2.6 to 3.7 times the crossover and 69 to 77 degrees.
+       quiet in a bench run gave a zero at 2.6 to 3.7 times the crossover and 69 to 77 degrees;
+       filtering the output sink's bias gave 2.1 to 3.3 and 75 to 84 degrees at tt, but a
+       start-up of 22 to 24 us, so neither change was kept.
      - Rows ``fz_core``, ``fnd_core``, ``pm_core`` (pending).
    * - Benches read devices by instance name, which extraction renames, and computed fz and fnd
        from part values.
