@@ -5,7 +5,7 @@ CONFIGS := signoff/bgr.toml signoff/bgr_core.toml signoff/bgr_ota.toml
 LAYOUT_CELLS := bgr_core bgr_ota
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all units layout sim test cases lub plots tc-corners crossings signoff npn-sweep trim-table dead-start mc-300 clean
+.PHONY: all units layout sim test cases lub plots crossings signoff npn-sweep trim-table dead-start mc-300 clean
 
 all: units
 
@@ -57,11 +57,6 @@ lub: layout
 # pictures of the drawn cells for the datasheet (generated, committed)
 plots: layout
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/plot_cell.py $$cell || exit 1; done
-
-# trim_tc at the ss and ff process corners with its trim at 27 C, as a design run
-TC_CORNERS := ss/2.7 ss/3.3 ss/3.6 ff/2.7 ff/3.3 ff/3.6
-tc-corners: units
-	printf '%s\n' $(TC_CORNERS) | tr / ' ' | xargs -P 6 -n 2 bash sim/run.sh benches/trim_tc.sp
 
 # every configuration in signoff/; each must end SIGNOFF PASS or SIGNOFF OPEN
 signoff: layout

@@ -65,16 +65,11 @@ set num_threads=1
 
 .control
 * AMPLIFIER RESPONSE
-* Both sweeps of the loop-gain probe are kept for benches/ampfit.py, which solves the buffer
-* as a two-port from them and fits its nulling zero and second pole after the run.
-setplot $loop_vplot
-let amp_vd = v(vbg) - v(loop_sense)
-let amp_ugf = 0*amp_vd + $loop_ugf_hz
-wrdata amp_v_buffer v(loop_drive) v(loop_sense) amp_vd i(vloop) amp_ugf
-setplot $loop_iplot
-let amp_vd = v(vbg) - v(loop_sense)
-let amp_ugf = 0*amp_vd + $loop_ugf_hz
-wrdata amp_i_buffer v(loop_drive) v(loop_sense) amp_vd i(vloop) amp_ugf
+* benches/ampfit.py solves the buffer as a two-port from both sweeps after the run.
+set amp_name = buffer
+set amp_plus = vbg
+set amp_minus = loop_sense
+.include amp_sweeps.ctl
 .endc
 
 .end

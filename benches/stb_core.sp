@@ -81,7 +81,6 @@ foreach code 0 8 15
   alter vtrim1 dc = level1
   alter vtrim2 dc = level2
   alter vtrim3 dc = level3
-  alter vloop acmag=1
   echo "code $code"
 .endc
 
@@ -89,16 +88,11 @@ foreach code 0 8 15
 
 .control
 * AMPLIFIER RESPONSE
-* Both sweeps of the loop-gain probe are kept for benches/ampfit.py, which solves the OTA as a
-* two-port from them and fits its nulling zero and second pole after the run.
-  setplot $loop_vplot
-  let amp_vd = v(vsel) - v(vsa)
-  let amp_ugf = 0*amp_vd + $loop_ugf_hz
-  wrdata amp_v_code_$code v(loop_drive) v(loop_sense) amp_vd i(vloop) amp_ugf
-  setplot $loop_iplot
-  let amp_vd = v(vsel) - v(vsa)
-  let amp_ugf = 0*amp_vd + $loop_ugf_hz
-  wrdata amp_i_code_$code v(loop_drive) v(loop_sense) amp_vd i(vloop) amp_ugf
+* benches/ampfit.py solves the OTA as a two-port from both sweeps after the run.
+  set amp_name = code_$code
+  set amp_plus = vsel
+  set amp_minus = vsa
+  .include amp_sweeps.ctl
 end
 .endc
 

@@ -180,7 +180,8 @@ Review of the first cut
        refused because the deck trims at 27 C.
      - serious
      - The locked file now runs them at 27 C at each process corner and supply; copied byte
-       for byte, the 'tool:' rows and ``make tc-corners`` left ``make test``.
+       for byte, the 'tool:' rows dropped, and ``make tc-corners``, which ran the same deck outside
+       signoff, removed.
      - Rows ``tc``, ``vout_low``, ``vout_high`` at nine points (full signoff run, extracted core
        and OTA: 14.6 to 38.9 ppm/C).
    * - ``psrr`` at ss, 125 C read 6.9 dB from the zero-current state that ``ac`` solved for

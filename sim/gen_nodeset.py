@@ -13,9 +13,13 @@ starting guesses for Newton only: each bench still solves its own operating poin
 import os
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SUPPLIES = (2.7, 3.6)
+# the simulator options of the sign-off configuration
+with open(os.path.join(ROOT, "signoff", "bgr.toml"), "rb") as _config:
+    OPTIONS = tomllib.load(_config)["spice"]["options"]
 CELLS = ["bgr_units", "bgr_core", "bgr_trim", "bgr_ota", "bgr_buffer", "bgr_startup", "bgr_top"]
 
 
@@ -26,7 +30,7 @@ def deck(models, vdd):
         f".lib {models}/cornerRES.lib res_typ",
         f".lib {models}/cornerCAP.lib cap_typ",
         f".lib {models}/cornerHBT.lib hbt_typ",
-        ".options reltol=1e-4 method=gear rshunt=1e12 cshunt=1e-17",
+        f".options {OPTIONS}",
         f".param vdd={vdd}",
     ]
     lines += [f".include {ROOT}/spice/{c}.spice" for c in CELLS]

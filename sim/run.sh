@@ -24,6 +24,9 @@ case $other in
   *) echo "sim/run.sh: no passive corner $other (typ, wcs or bcs)"; exit 2 ;;
 esac
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+# the simulator options of the sign-off configuration, so that a hand run solves the same way
+options=$(sed -n 's/^options = "\(.*\)"$/\1/p' "$root/signoff/bgr.toml")
+[ -n "$options" ] || { echo "sim/run.sh: no [spice] options in signoff/bgr.toml"; exit 2; }
 work=$root/build/sim/${name}_${process%/*}${other:+_$other}_${vdd}${temp:+_$temp}
 rm -rf "$work"
 mkdir -p "$work"
@@ -34,7 +37,7 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/.spiceinit"
   echo ".lib $models/cornerRES.lib res_$other"
   echo ".lib $models/cornerCAP.lib cap_$other"
   echo ".lib $models/cornerHBT.lib hbt_$other"
-  echo ".options reltol=1e-4 method=gear rshunt=1e12 cshunt=1e-17"
+  echo ".options $options"
   echo ".param vdd=$vdd"
   [ -z "$temp" ] || echo ".temp $temp"
   for cell in bgr_units bgr_core bgr_trim bgr_ota bgr_buffer bgr_startup; do
@@ -45,7 +48,7 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/.spiceinit"
 } >"$work/run.sp"
 cd "$work"
 PDK=ihp-sg13g2 timeout 1200 ngspice -b run.sp >run.log 2>&1 || { tail -n 20 run.log; exit 1; }
-# the stability decks leave their open-loop responses for the placement fit
+# the stability decks leave both sweeps of their loop-gain probe for the placement fit
 if compgen -G "amp_*" >/dev/null; then
   python3 "$root/benches/ampfit.py" . >>run.log || { tail -n 5 run.log; exit 1; }
 fi

@@ -77,7 +77,6 @@ Design runs outside CI:
 | `make dead-start` | release from the zero-current state at tt, -40, 27 and 125 C |
 | `make mc-300` | trim_tc over 300 mismatch samples at tt (`doc/notes/mc-300.md`) |
 | `make crossings` | each block's shortest bench where the specification's ranges cross (`doc/notes/crossings.md`) |
-| `make tc-corners` | trim_tc at the ss and ff process corners, 2.7, 3.3 and 3.6 V, through `sim/run.sh` |
 | `make plots` | `doc/bgr_core.png` and `doc/bgr_ota.png` from the built GDS |
 
 ## Blocks
