@@ -28,7 +28,7 @@ Xstart vdd 0 vgp vx va run bgr_startup
 * WIRE LOADS OF THE TOP LEVEL
 Xw_vgp vgp 0 cparasitic c=30f
 Xw_vbg vbg 0 cparasitic c=20f
-Xw_vref loop_drive 0 cparasitic c=40f
+Xw_vref loop_sense 0 cparasitic c=40f
 Xw_vsel vsel 0 cparasitic c=10f
 Xw_vsa vsa 0 cparasitic c=10f
 Xw_va va 0 cparasitic c=15f
@@ -43,8 +43,9 @@ Bprobe_vbg probe_vbg 0 V = v(vbg)*v(probe_tick)
 Bprobe_sense probe_sense 0 V = (v(vx) - v(va))*v(probe_tick)
 
 * ADC REFERENCE INPUT AND ITS ROUTING
-Cadc loop_drive 0 2p
-Xw_adc loop_drive 0 cparasitic c=200f
+* On the sense side of the cut, so that the drive side is the output stage alone for ampfit.py.
+Cadc loop_sense 0 2p
+Xw_adc loop_sense 0 cparasitic c=200f
 
 * The core also balances with no current, and at ss, 27 C the solver lands on a dead state
 * unless the amplifier nodes start near their working levels as well: every net inside the blocks
@@ -65,10 +66,10 @@ set num_threads=1
 
 .control
 * AMPLIFIER RESPONSE
-* benches/ampfit.py solves the buffer as a two-port from both sweeps after the run.
+* benches/ampfit.py solves the output stage from both sweeps after the run.
 set amp_name = buffer
-set amp_plus = vbg
-set amp_minus = loop_sense
+set amp_stage = xbuf.stage1
+set amp_bias = ib_buf
 .include amp_sweeps.ctl
 .endc
 

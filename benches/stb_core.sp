@@ -5,12 +5,14 @@ Vdd vdd 0 {vdd}
 Cload vref 0 2p
 
 * TRIM PINS
-* The control part sets the code by each source's dc value. A transient form would start the
-* pins at zero inside ngspice's fallback transient, which then solved code 0's point.
-Vtrim3 trim3_drive 0 dc {vdd}
-Vtrim2 trim2_drive 0 dc 0
-Vtrim1 trim1_drive 0 dc 0
-Vtrim0 trim0_drive 0 dc 0
+* The control part sets the code by alterparam, which holds through the reset that loopgain.ctl
+* does before each sweep. A transient form would start the pins at zero inside ngspice's
+* fallback transient, which then solved code 0's point.
+.param bit3=1 bit2=0 bit1=0 bit0=0
+Vtrim3 trim3_drive 0 dc {bit3*vdd}
+Vtrim2 trim2_drive 0 dc {bit2*vdd}
+Vtrim1 trim1_drive 0 dc {bit1*vdd}
+Vtrim0 trim0_drive 0 dc {bit0*vdd}
 Rtrim3 trim3_drive trim3 1k
 Rtrim2 trim2_drive trim2 1k
 Rtrim1 trim1_drive trim1 1k
@@ -56,14 +58,15 @@ Bprobe_sense probe_sense 0 V = (v(vx) - v(va))*v(probe_tick)
 
 .control
 set num_threads=1
-* An operating point that Newton, gmin and source stepping can't find falls back to a transient
-* with the supply ramped over 10 us, as in startup; 300 us lets the start-up and both loops
-* settle.
-optran 1 1 1 100n 300u 10u
+* An operating point that Newton, gmin and source stepping can't find falls back to a 300 us
+* transient, which lets the start-up and both loops settle. With the supply ramped over 10 us it
+* stopped on an npn at ss_cold, 125 C, code 0.
+optran 1 1 1 100n 300u 0
 * The dominant pole sits near 50 Hz, and loopgain.ctl wants a real gain at its first point.
 set loop_fstart = 1
 set loop_fstop = 100meg
-let supply = @vdd[dc]
+* Codes 0 and 15 move vref by about 6% from code 8.
+set op_trim_span = 0.06
 
 foreach code 0 8 15
 
@@ -73,14 +76,10 @@ foreach code 0 8 15
   let b1 = floor(bits/2) - 2*floor(bits/4)
   let b2 = floor(bits/4) - 2*floor(bits/8)
   let b3 = floor(bits/8)
-  let level0 = b0*supply
-  let level1 = b1*supply
-  let level2 = b2*supply
-  let level3 = b3*supply
-  alter vtrim0 dc = level0
-  alter vtrim1 dc = level1
-  alter vtrim2 dc = level2
-  alter vtrim3 dc = level3
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  alterparam bit3 = $&b3
   echo "code $code"
 .endc
 
@@ -88,10 +87,10 @@ foreach code 0 8 15
 
 .control
 * AMPLIFIER RESPONSE
-* benches/ampfit.py solves the OTA as a two-port from both sweeps after the run.
+* benches/ampfit.py solves the OTA's output stage from both sweeps after the run.
   set amp_name = code_$code
-  set amp_plus = vsel
-  set amp_minus = vsa
+  set amp_stage = xota.x1
+  set amp_bias = xota.vbn
   .include amp_sweeps.ctl
 end
 .endc

@@ -1,8 +1,8 @@
 # Core loop OTA of maypole-ref, drawn from the kit's device generators.
 
 # COMPENSATION (follows spice/bgr_ota.spice)
-set cc_w 76.0                    ;# Cc, drawn as two parallel halves of cc_l/2 (MIM.g)
-set cc_l 76.0
+set cc_w 87.0                    ;# Cc, drawn as two parallel halves of cc_l/2 (MIM.g)
+set cc_l 87.0
 set rz_units 11                  ;# Rz, rppd units in series
 set rz_w 1.0
 set rz_l 9.4

@@ -26,11 +26,12 @@ Xdriver out stage1 vss vss sg13_hv_nmos w=72u l=0.5u ng=8
 
 * COMPENSATION
 * Rz = 1/gm2 + 1/(3 gm1) gives 3.9 kOhm, but the 75 kOhm source on in holds the UGF near
-* 0.67 gm1/(2 pi Cc), about 11 MHz. The zero is placed at 3x that measured UGF instead, which
-* takes 5.2 kOhm (fz about 34 MHz). The core's bias current goes as 1/R, so gm2 Rz holds near
-* 4.3 at every corner and temperature.
-Xrz1 stage1 rz1 vss rppd w=1u l=6.7u b=0                   ; 1.72 kOhm each
-Xrz2 rz1 rz2 vss rppd w=1u l=6.7u b=0
-Xrz3 rz2 zero vss rppd w=1u l=6.7u b=0
+* 0.67 gm1/(2 pi Cc), about 11 MHz. The zero is placed at 3x that measured UGF instead. The zero
+* fitted from the loop's sweeps came at 2.4 to 2.9x with 5.2 kOhm and 2.9 to 3.4x with 4.6 kOhm,
+* so Rz is 4.9 kOhm. The core's bias current goes as 1/R, so gm2 Rz holds at every corner and
+* temperature.
+Xrz1 stage1 rz1 vss rppd w=1u l=6.3u b=0                   ; 1.62 kOhm each
+Xrz2 rz1 rz2 vss rppd w=1u l=6.3u b=0
+Xrz3 rz2 zero vss rppd w=1u l=6.3u b=0
 Xcc zero out cap_cmim w=28u l=28u                          ; 1.18 pF
 .ends bgr_buffer

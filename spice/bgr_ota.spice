@@ -82,10 +82,12 @@ XMNOb no1 vbn vss vss sg13_hv_nmos w=10.8u l=9.6u ng=1
 XMH x1 run vdd vdd sg13_hv_pmos w=2u l=1u ng=1           ; 2/1 overrides the 0.68 uA fold branch
 
 * COMPENSATION
-* With beta about 0.6: UGF = beta gm1 / (2 pi Cc) = 0.5 MHz for Cc = 6.5 pF;
-* fnd = gm2 / (2 pi CL) = 2.3 MHz on 6.3 pF of vgp, 4.7x UGF;
-* Rz = 1/gm2 + 1/(3 beta gm1) = 10.9k + 16.3k = 27.2k, eleven 2.48k units, zero at 3.1x UGF.
-XCc out cz cap_cmim w=76u l=76u
+* With beta about 0.6: UGF = beta gm1 / (2 pi Cc) = 0.29 MHz for Cc = 11.4 pF;
+* fnd = gm2 / (2 pi CL) = 2.3 MHz on 6.3 pF of vgp, about 8x UGF;
+* Rz = 1/gm2 + 1/(3 beta gm1) = 10.9k + 16.3k = 27.2k, eleven 2.48k units, zero at 3x UGF.
+* With 8.7 pF the extracted loop had 50.8 deg at ff_hot, -40 C, code 15, where the second pole
+* and the bias path both cost phase (doc/notes/core-loop-bias.md).
+XCc out cz cap_cmim w=87u l=87u
 XRz0 cz rz1 vss rppd w=1u l=9.4u b=0
 XRz1 rz1 rz2 vss rppd w=1u l=9.4u b=0
 XRz2 rz2 rz3 vss rppd w=1u l=9.4u b=0

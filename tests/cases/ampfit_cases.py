@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Known answers for benches/ampfit.py: an amplifier typed out from its poles and zeros, closed
-around a 2 pF load, and the two sweeps that a loop-gain probe would see of it."""
+"""Known answers for benches/ampfit.py: a Miller output stage typed out from its nulling zero,
+the pole of its Rz Cc branch and its bias gate, closed in a unity-gain loop around a 3 pF load,
+and the two sweeps that a loop-gain probe would see of it."""
 import os
 import subprocess
 import sys
@@ -12,30 +13,39 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import ampfit  # noqa: E402
 
-LOOP_UGF = 11.75e6
-FREQ = np.logspace(0, 9, 451)
+LOOP_UGF = 12e6
+GM2 = 0.87e-3
+LOAD = 3e-12
+FREQ = np.logspace(1, 10, 451)
+S = 2j * np.pi * FREQ
 
 
-def response(zero, pole, rhp_zero=75e6, third=150e6, gain=1.6e5, dominant=100.0):
-    """A two-stage amplifier crossing near 16 MHz: dominant pole, nulling zero, second pole,
-    feedforward and third pole."""
-    s = 2j * np.pi * FREQ
-    return (gain * (1 + s / (2 * np.pi * zero)) * (1 - s / (2 * np.pi * rhp_zero))
-            / ((1 + s / (2 * np.pi * dominant)) * (1 + s / (2 * np.pi * pole))
-               * (1 + s / (2 * np.pi * third))))
+def stage(zero, pole):
+    """Y21 with its zero and pole in Hz; a negative zero lies in the right half plane."""
+    return -GM2 * (1 + S / (2 * np.pi * zero)) / (1 + S / (2 * np.pi * pole))
 
 
-def write(folder, name, gain, loop_ugf=LOOP_UGF, output=1.0):
-    """The probe's two sweeps of an amplifier with gain A and output resistance Z driving a 2 pF
-    load on the sense side, fed back whole: vs = 1/(1 + A + Z/ZL) with voltage injection and
-    Z/(1 + A + Z/ZL) with current injection, vo = vs - 1 and vs, i(vloop) = -vs/ZL."""
-    load = 1 / (2j * np.pi * FREQ * 2e-12)
-    common = 1 + gain + output / load
-    for kind, sense in (("v", 1 / common), ("i", output / common)):
+def write(folder, name, y21, bias_gain=lambda first: 0 * first, bias_gm=0.0, loop_ugf=LOOP_UGF):
+    """The probe's two sweeps. The first stage drives the gate with A1 v(sense), an integrator
+    that crosses near 12 MHz with its mirror pole at 40 MHz, and Cc adds a fifth of v(drive).
+    The bias gate follows the sense side with bias_gain(A1) and reaches the output through
+    bias_gm. The stage's own output admittance is 0.1 mS and 0.3 pF, and
+    the sense side is LOAD."""
+    first = -2 * np.pi * 12e6 * LOAD / GM2 / S / (1 + S / (2 * np.pi * 40e6))
+    own = -(1e-4 + S * 0.3e-12)
+    bias = bias_gain(first)
+    load = S * LOAD
+    coupling = 0.2
+    through = y21 * (first + coupling) + bias_gm * bias + own - load
+    for kind, excitation in (("v", y21 * coupling + own), ("i", -1)):
+        sense = excitation / through
         drive = sense - 1 if kind == "v" else sense
-        columns = [drive, sense, -sense, -sense / load, np.full(FREQ.shape, loop_ugf + 0j)]
+        current = load * sense
+        probe = -current
+        columns = [drive, sense, probe, np.full(FREQ.shape, loop_ugf + 0j),
+                   first * sense + coupling * drive, bias * sense]
         data = np.column_stack([FREQ] + [part for c in columns for part in (c.real, c.imag, FREQ)])
-        np.savetxt(os.path.join(folder, f"amp_{kind}_{name}"), data[:, :15])
+        np.savetxt(os.path.join(folder, f"amp_{kind}_{name}"), data[:, :18])
 
 
 def run(folder):
@@ -49,38 +59,48 @@ def run(folder):
     return done.returncode, figures, done.stdout
 
 
+def place(y21, **bias):
+    with tempfile.TemporaryDirectory() as folder:
+        write(folder, "buffer", y21, **bias)
+        return ampfit.placement(*ampfit.read(os.path.join(folder, "amp_v_buffer"),
+                                             os.path.join(folder, "amp_i_buffer")))
+
+
 def cases():
-    # KNOWN ANSWERS IN BOTH ORDERS
-    for zero, pole in ((34e6, 40e6), (40e6, 34e6)):
-        got = ampfit.placement(FREQ, response(zero, pole), LOOP_UGF)
+    fnd = GM2 / (2 * np.pi * LOAD) / LOOP_UGF
+
+    # KNOWN ANSWERS, ZERO ABOVE AND BELOW THE BRANCH POLE
+    for zero, pole in ((34e6, 26e6), (26e6, 34e6)):
+        got = place(stage(zero, pole))
         yield (f"zero {zero/1e6:.0f} MHz, pole {pole/1e6:.0f} MHz",
-               abs(got[0] * LOOP_UGF / zero - 1) < 0.02 and abs(got[1] * LOOP_UGF / pole - 1) < 0.02)
+               abs(got[0] * LOOP_UGF / zero - 1) < 0.01 and abs(got[1] / fnd - 1) < 0.01)
+
+    # SECOND POLE FROM gm2 AND THE LOAD
+    got = place(stage(34e6, 26e6) * 2)
+    yield "twice gm2 reads twice the second pole", abs(got[1] / fnd / 2 - 1) < 0.01
+
+    # BIAS GATE THAT FOLLOWS THE LOOP
+    # A bias gate at 1% of the stage's gate through 0.4 mS (the buffer's current source) stays
+    # below the guard and moves the zero by less than 2%. One that follows the sense side
+    # three times over, as the core's bias follows va, is refused.
+    got = place(stage(34e6, 26e6), bias_gain=lambda first: 0.01 * first, bias_gm=-0.4e-3)
+    yield "quiet bias gate", abs(got[0] * LOOP_UGF / 34e6 - 1) < 0.02
+    try:
+        place(stage(34e6, 26e6), bias_gain=lambda first: 3.0 + 0 * first, bias_gm=-20e-6)
+        yield "bias gate driven by the loop is refused", False
+    except ValueError:
+        yield "bias gate driven by the loop is refused", True
 
     # SHORTED NULLING RESISTOR
-    # The nulling zero moves to the right half plane at gm2/Cc and must come out negative.
-    got = ampfit.placement(FREQ, response(-110e6, 40e6), LOOP_UGF)
-    yield "right-half-plane zero reads negative", got[0] < 0
+    # Y21 = -(gm2 - s Cc): the zero moves to the right half plane at gm2/Cc and reads negative.
+    got = place(-(GM2 - S * 1.18e-12))
+    yield "right-half-plane zero reads negative", abs(got[0] * LOOP_UGF / -(GM2 / (2 * np.pi * 1.18e-12)) - 1) < 0.01
 
-    # A SHORTED RESISTOR WITH A SECOND ZERO NEARBY
-    # Both zeros on the right as a complex pair of natural frequency 100 MHz: negative as well.
-    s = 2j * np.pi * FREQ
-    pair = (1 - s / (2 * np.pi * 100e6) * 1.4 + (s / (2 * np.pi * 100e6)) ** 2)
-    got = ampfit.placement(FREQ, response(1e15, 40e6, rhp_zero=1e15) * pair, LOOP_UGF)
-    yield "right-half-plane pair reads negative", abs(got[0] * LOOP_UGF / -100e6 - 1) < 0.05
-
-    # TWO-PORT SOLVE
-    # With 1 kOhm of output resistance into the 2 pF load the loaded gain is A/(1 + jw 1k 2p), a
-    # pole at 80 MHz that a slip in a sign or a factor of the solve would move or remove.
+    # PRINTED FIGURES
     with tempfile.TemporaryDirectory() as folder:
-        write(folder, "buffer", response(34e6, 40e6), output=1e3)
-        _, loaded, _ = ampfit.read(os.path.join(folder, "amp_v_buffer"), os.path.join(folder, "amp_i_buffer"))
-        expect = response(34e6, 40e6) / (1 + 2j * np.pi * FREQ * 1e3 * 2e-12)
-        yield "loaded gain from the two sweeps", np.max(np.abs(loaded / expect - 1)) < 1e-4
-
-    with tempfile.TemporaryDirectory() as folder:
-        write(folder, "buffer", response(34e6, 40e6))
+        write(folder, "buffer", stage(34e6, 26e6))
         code, figures, _ = run(folder)
-        yield "printed figures", code == 0 and abs(figures["fz_ratio"][0] - 34e6 / LOOP_UGF) < 0.06
+        yield "printed figures", code == 0 and abs(figures["fz_ratio"][0] - 34e6 / LOOP_UGF) < 0.01
 
     # GARBLED AND MISSING INPUT
     with tempfile.TemporaryDirectory() as folder:
@@ -92,21 +112,21 @@ def cases():
         code, _, _ = run(folder)
         yield "garbled file fails", code != 0
     with tempfile.TemporaryDirectory() as folder:
-        write(folder, "buffer", response(34e6, 40e6), loop_ugf=0.0)
+        write(folder, "buffer", stage(34e6, 26e6), loop_ugf=0.0)
         code, _, _ = run(folder)
         yield "missing crossover fails", code != 0
-
     with tempfile.TemporaryDirectory() as folder:
-        write(folder, "buffer", response(34e6, 40e6))
+        write(folder, "buffer", stage(34e6, 26e6))
         os.remove(os.path.join(folder, "amp_i_buffer"))
         code, _, _ = run(folder)
         yield "missing current-injection sweep fails", code != 0
 
     # ONE RESPONSE THAT CAN'T BE PLACED
-    # A flat response never crosses unity: no figure at all may be printed for the run.
+    # A bias gate driven by the loop in one of three responses: no figure may be printed.
     with tempfile.TemporaryDirectory() as folder:
-        write(folder, "code_0", response(34e6, 40e6))
-        write(folder, "code_8", np.full(FREQ.shape, 0.5 + 0j))
+        write(folder, "code_0", stage(34e6, 26e6))
+        write(folder, "code_8", stage(34e6, 26e6), bias_gain=lambda first: 3.0 + 0 * first, bias_gm=-20e-6)
+        write(folder, "code_15", stage(34e6, 26e6))
         code, figures, _ = run(folder)
         yield "one unplaced response prints nothing", code == 0 and not figures
 
