@@ -42,6 +42,9 @@ Bprobe_vref probe_vref 0 V = v(loop_drive)*v(probe_tick)
 Bprobe_vbg probe_vbg 0 V = v(vbg)*v(probe_tick)
 Bprobe_sense probe_sense 0 V = (v(vx) - v(va))*v(probe_tick)
 
+* BIAS-LINE INJECTION FOR AMPFIT.PY
+Iamp_bias 0 ib_buf dc 0 ac 0
+
 * ADC REFERENCE INPUT AND ITS ROUTING
 * On the sense side of the cut, so that the drive side is the output stage alone for ampfit.py.
 Cadc loop_sense 0 2p
@@ -70,6 +73,7 @@ set num_threads=1
 set amp_name = buffer
 set amp_stage = xbuf.stage1
 set amp_bias = ib_buf
+set amp_inject = iamp_bias
 .include amp_sweeps.ctl
 .endc
 

@@ -41,6 +41,9 @@ Xw_ibota ib_ota 0 cparasitic c=10f
 Xw_ibbuf ib_buf 0 cparasitic c=15f
 Xw_run run 0 cparasitic c=15f
 
+* BIAS-LINE INJECTION FOR AMPFIT.PY
+Iamp_bias 0 ib_ota dc 0 ac 0
+
 * OPERATING-POINT PROBES
 Vprobe_tick probe_tick 0 dc 0 ac 1
 Bprobe_vref probe_vref 0 V = v(vref)*v(probe_tick)
@@ -91,6 +94,7 @@ foreach code 0 8 15
   set amp_name = code_$code
   set amp_stage = xota.x1
   set amp_bias = xota.vbn
+  set amp_inject = iamp_bias
   .include amp_sweeps.ctl
 end
 .endc

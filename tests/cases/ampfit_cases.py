@@ -26,24 +26,24 @@ def stage(zero, pole):
 
 
 def write(folder, name, y21, bias_gain=lambda first: 0 * first, bias_gm=0.0, loop_ugf=LOOP_UGF):
-    """The probe's two sweeps. The first stage drives the gate with A1 v(sense), an integrator
-    that crosses near 12 MHz with its mirror pole at 40 MHz, and Cc adds a fifth of v(drive).
-    The bias gate follows the sense side with bias_gain(A1) and reaches the output through
-    bias_gm. The stage's own output admittance is 0.1 mS and 0.3 pF, and
-    the sense side is LOAD."""
-    first = -2 * np.pi * 12e6 * LOAD / GM2 / S / (1 + S / (2 * np.pi * 40e6))
+    """The probe's two sweeps and the bias-line sweep. The first stage drives the gate with
+    A1 v(sense), an integrator that crosses near 12 MHz with its mirror pole at 40 MHz, and Cc
+    adds a fifth of v(drive). The bias gate follows the sense side with bias_gain(A1), takes
+    1 V per ampere of the bias-line injection, and reaches the output through bias_gm. The
+    stage's own output admittance is 0.1 mS and 0.3 pF, and the sense side is LOAD."""
+    first = -(2 * np.pi * 12e6) ** 2 * LOAD / GM2 / S / (1 + S / (2 * np.pi * 40e6))
     own = -(1e-4 + S * 0.3e-12)
     bias = bias_gain(first)
     load = S * LOAD
     coupling = 0.2
     through = y21 * (first + coupling) + bias_gm * bias + own - load
-    for kind, excitation in (("v", y21 * coupling + own), ("i", -1)):
+    for kind, excitation, injected in (("v", y21 * coupling + own, 0), ("i", -1, 0),
+                                       ("b", -bias_gm + 0 * S, 1)):
         sense = excitation / through
         drive = sense - 1 if kind == "v" else sense
-        current = load * sense
-        probe = -current
+        probe = -load * sense
         columns = [drive, sense, probe, np.full(FREQ.shape, loop_ugf + 0j),
-                   first * sense + coupling * drive, bias * sense]
+                   first * sense + coupling * drive, bias * sense + injected]
         data = np.column_stack([FREQ] + [part for c in columns for part in (c.real, c.imag, FREQ)])
         np.savetxt(os.path.join(folder, f"amp_{kind}_{name}"), data[:, :18])
 
@@ -62,8 +62,7 @@ def run(folder):
 def place(y21, **bias):
     with tempfile.TemporaryDirectory() as folder:
         write(folder, "buffer", y21, **bias)
-        return ampfit.placement(*ampfit.read(os.path.join(folder, "amp_v_buffer"),
-                                             os.path.join(folder, "amp_i_buffer")))
+        return ampfit.placement(*ampfit.read(folder, "buffer"))
 
 
 def cases():
@@ -80,16 +79,10 @@ def cases():
     yield "twice gm2 reads twice the second pole", abs(got[1] / fnd / 2 - 1) < 0.01
 
     # BIAS GATE THAT FOLLOWS THE LOOP
-    # A bias gate at 1% of the stage's gate through 0.4 mS (the buffer's current source) stays
-    # below the guard and moves the zero by less than 2%. One that follows the sense side
-    # three times over, as the core's bias follows va, is refused.
-    got = place(stage(34e6, 26e6), bias_gain=lambda first: 0.01 * first, bias_gm=-0.4e-3)
-    yield "quiet bias gate", abs(got[0] * LOOP_UGF / 34e6 - 1) < 0.02
-    try:
-        place(stage(34e6, 26e6), bias_gain=lambda first: 3.0 + 0 * first, bias_gm=-20e-6)
-        yield "bias gate driven by the loop is refused", False
-    except ValueError:
-        yield "bias gate driven by the loop is refused", True
+    # 20 uS on a bias gate that moves three times as much as the sense side, as the core's bias
+    # follows va: the bias-line sweep keeps the zero in place.
+    got = place(stage(34e6, 26e6), bias_gain=lambda first: 3.0 + 0 * first, bias_gm=-20e-6)
+    yield "bias gate driven by the loop", abs(got[0] * LOOP_UGF / 34e6 - 1) < 0.01
 
     # SHORTED NULLING RESISTOR
     # Y21 = -(gm2 - s Cc): the zero moves to the right half plane at gm2/Cc and reads negative.
@@ -115,21 +108,23 @@ def cases():
         write(folder, "buffer", stage(34e6, 26e6), loop_ugf=0.0)
         code, _, _ = run(folder)
         yield "missing crossover fails", code != 0
-    with tempfile.TemporaryDirectory() as folder:
-        write(folder, "buffer", stage(34e6, 26e6))
-        os.remove(os.path.join(folder, "amp_i_buffer"))
-        code, _, _ = run(folder)
-        yield "missing current-injection sweep fails", code != 0
+    for kind in "ib":
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "buffer", stage(34e6, 26e6))
+            os.remove(os.path.join(folder, f"amp_{kind}_buffer"))
+            code, _, _ = run(folder)
+            yield f"missing amp_{kind} sweep fails", code != 0
 
     # ONE RESPONSE THAT CAN'T BE PLACED
-    # A bias gate driven by the loop in one of three responses: no figure may be printed.
+    # A resonance at 50 MHz in one of three responses leaves the output stage's form: no figure
+    # may be printed.
     with tempfile.TemporaryDirectory() as folder:
         write(folder, "code_0", stage(34e6, 26e6))
-        write(folder, "code_8", stage(34e6, 26e6), bias_gain=lambda first: 3.0 + 0 * first, bias_gm=-20e-6)
+        resonance = 1 + S / (2 * np.pi * 50e6) * 0.2 + (S / (2 * np.pi * 50e6)) ** 2
+        write(folder, "code_8", stage(34e6, 26e6) / resonance)
         write(folder, "code_15", stage(34e6, 26e6))
         code, figures, _ = run(folder)
         yield "one unplaced response prints nothing", code == 0 and not figures
-
 
 def main():
     passed = failed = 0
