@@ -25,3 +25,20 @@ Only the output sink carries the bias modulation straight into `vgp`; the first 
 The loop's margin and the placement come where they belong, but the filter's own 5 us settling shows in `vref` after power-up, past the 20 us allowed, and a bridge during the hold does not change that. The change was not kept.
 
 A filter of the bias must therefore come with a start-up that does not wait on it, or the PTAT share must come from a node that the loop does not move. Both are open, and `fz_core`, `fnd_core` and `pm_core` stay on `signoff/pending`.
+
+## With the zero measured
+
+`benches/ampfit.py` now separates the bias path by a third sweep into `ib_ota` (`doc/notes/compensation-fit.md`), so the core's zero has a figure. The path still costs phase: with Cc at 8.7 pF the extracted loop had 50.8 degrees at ff_hot, -40 C, code 15. Cc is now 11.4 pF (87 um square in two halves), which gave 59.7 to 73.9 degrees at all nine points and every code (signoff sim of `stb_core`, extracted core and OTA) and a start-up of 11.2 to 18.6 us (signoff sim of `startup`, nine points; 11.8 to 17.3 us over the 16 mismatch samples).
+
+At tt, 27 C the zero then reads 4.47, 3.45 and 2.86 times the crossover at codes 0, 8 and 15, and the second pole 9.6 to 9.7. The OTA's bias is Q1's current, which the trim sets, so gm1 and gm2 rise by about 32% from code 0 to 15. The crossover follows gm1, and with a fixed rppd Rz the zero falls as gm2 rises.
+
+## Third attempt: an Rz that tracks 1/gm2
+
+A PMOS in weak inversion at VDS = 0 conducts I/VT of a replica with the same gate-source voltage. In a hand run of the schematic, Rz became such a PMOS between `x1` and `cz`, its gate one replica VSG below a node `r1` that a scaled copy of XMO holds at the level of `x1`; the replica carries 0.68 uA from the OTA's `vbn`. gm2 Rz then holds with the code:
+
+| Rz | tt, -40 C | tt, 27 C | tt, 125 C | ss_cold | ff_hot | pm_core (deg) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 62/1 PMOS, replica 40/1 | 2.62 to 2.65 | 3.02 to 3.05 | 3.77 to 3.97 | 2.63 to 3.82 | 3.01 to 5.09; no value at -40 C | 66.6 to 77.5 |
+| 39/1 PMOS, replica 25/1 at XMO's density | 2.38 to 2.44 | 2.77 to 2.82 | 3.49 to 3.63 | not run | 3.61 to 4.67 at 125 C | 70.6 to 78.9 |
+
+The spread over the codes fell from 1.56 to 1.02, but the temperature now moves the ratio by 1.46. Taken apart from the fit at tt, code 8 (second row): gm2 stays at 96 to 99 uS and gm2 Rz falls from 3.29 to 3.01, while the crossover falls from 254 to 191 kHz between -40 and 125 C. The loop's feedback factor carries the core mirror's gm, which falls with the mobility. Holding both axes would take an Rz that also rises about as T^0.75, for example a weak-inversion replica fed from the mirror's own, temperature-flat current rather than from the PTAT bias; we estimate 1.14 over temperature and 1.17 over the codes for that, which still leaves little of the 2.5 to 3.5 window for the corners. The change was not kept: it needs new devices in the drawn OTA and still misses the row at both ends of temperature. `fz_core` stays on `signoff/pending` with the figures of the drawn design.

@@ -23,6 +23,30 @@ So the review's pair of options works because one of them gives the saturated bi
 
 It is not the whole story. With `cshunt`, `startup_slow` at ss_cold, -40 C still stops at 5.795 ms (trouble with Q1a), and the full signoff run on the extracted core and OTA lost three `startup_slow` runs at -40 C (tt at 4.45 ms, trouble with an npn13G2 of the extracted core) and the operating points of four `stb_core` runs. The cascode bias that lags the mirror at -40 C is the design's part of it. These runs are on `signoff/pending`.
 
+## Where the ramp stops
+
+Hand runs of the signoff deck of `startup_slow` at ss_cold, -40 C (schematic, stops at 5.795 ms with vdd at 1.56 V, trouble with Q1a): the waveforms are smooth up to the stop. The start-up holds `vgp` at 0.2 mV, the mirror runs in triode with 27 mV across it, `va` climbs at 1.1 mV/us through 0.696 V as Q1 begins to conduct, and `vx - va` sits at -60 mV. The bias npn QB1 to QB4, whose bases sit on `va`, start to conduct at the same moment, while their collector load (the cascodes MNB1 and MNB2 and the amplifiers' bias diodes) has no headroom at that supply: `qo` is only 20 mV above `va`.
+
+| Change to the run (same deck) | Result |
+| --- | --- |
+| none, or `itl4=100`, or `method=trap` | stops at the same instant, trouble with Q1a |
+| time step 0.2 us | still running after 10 minutes, stopped |
+| `gmin=1e-15` | runs through (schematic) |
+| `abstol=1e-14 vntol=1e-7` | runs through (schematic) |
+| QB1 to QB4 with their bases on vss | runs through |
+| QB1 to QB4 diode-connected | runs through |
+
+So the stop comes from the bias npn turning on into a collector that can't be fed, not from Q1 or from the time step. Three changes to the design and the options, on the extracted core and OTA (signoff sim of `startup_slow`, -40 C):
+
+| Attempt | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| MNB1 and MNB2 gates on vdd, so the cascodes conduct as soon as the supply allows (layout changed to match) | stops at 4.453 ms | stops at 5.798 ms | runs through |
+| MNB1 and MNB2 removed, QB collectors on the bias diodes (schematic only) | not run | stops at 5.795 ms (schematic) | not run |
+| `gmin=1e-15` | stops at 4.454 ms | stops at 5.800 ms | stops at 3.806 ms |
+| `abstol=1e-14 vntol=1e-7` | runs through | stops at 5.798 ms | stops at 3.807 ms |
+
+None was kept. The stop moves between the npn that share `va` and `vc` from run to run, and an option that passes one corner fails another. What the design would need is a bias leg that can't starve while the core starts, for example a start-up that holds the core off until the supply covers VBE, a VGS and a VSG at -40 C; that changes the start-up time at every corner, and it is not built.
+
 ## Self-heating
 
 Every npn keeps `selft=0`, in the schematic and in the extracted netlist, so both views use the same model.
