@@ -35,10 +35,7 @@ Ikick 0 vref pulse(0 10u 5u 1n 1n 9n 1)
 .nodeset v(vref)=0.9
 
 .control
-* An operating point that Newton, gmin and source stepping can't find falls back to a transient
-* with the supply ramped over 10 us, as in startup; 300 us lets the start-up and both loops
-* settle. With the supply switched on at once, that transient stopped on "Timestep too small".
-optran 1 1 1 100n 300u 10u
+.include op_fallback.ctl
 set num_threads=1
 save v(vref) v(xref.vbg) v(xref.vx) v(xref.va)
 

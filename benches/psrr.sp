@@ -27,10 +27,7 @@ Bprobe_sense probe_sense 0 V = (v(xref.vx) - v(xref.va))*v(probe_tick)
 
 .control
 set num_threads=1
-* An operating point that Newton, gmin and source stepping can't find falls back to a transient
-* with the supply ramped over 10 us, as in startup; 300 us lets the start-up and both loops
-* settle. With the supply switched on at once, that transient stopped on "Timestep too small".
-optran 1 1 1 100n 300u 10u
+.include op_fallback.ctl
 
 * SUPPLY TO OUTPUT AND CORE
 * The ac analysis solves its own operating point, and that point is the one judged.

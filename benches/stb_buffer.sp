@@ -58,10 +58,7 @@ Xw_adc loop_sense 0 cparasitic c=200f
 .nodeset v(loop_drive)=0.9 v(loop_sense)=0.9
 
 .control
-* An operating point that Newton, gmin and source stepping can't find falls back to a 300 us
-* transient, which lets the start-up and both loops settle. With the supply ramped over 10 us it
-* stopped on an npn at ss_cold, -40 C with the rz_short fault applied.
-optran 1 1 1 100n 300u 0
+.include op_fallback.ctl
 set num_threads=1
 .endc
 

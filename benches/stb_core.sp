@@ -61,10 +61,7 @@ Bprobe_sense probe_sense 0 V = (v(vx) - v(va))*v(probe_tick)
 
 .control
 set num_threads=1
-* An operating point that Newton, gmin and source stepping can't find falls back to a 300 us
-* transient, which lets the start-up and both loops settle. With the supply ramped over 10 us it
-* stopped on an npn at ss_cold, 125 C, code 0.
-optran 1 1 1 100n 300u 0
+.include op_fallback.ctl
 * The dominant pole sits near 50 Hz, and loopgain.ctl wants a real gain at its first point.
 set loop_fstart = 1
 set loop_fstop = 100meg

@@ -23,10 +23,7 @@ Xref vdd 0 trim0 trim1 trim2 trim3 vref bgr_top
 
 .control
 set num_threads=1
-* An operating point that Newton, gmin and source stepping can't find falls back to a transient
-* with the supply ramped over 10 us, as in startup; 300 us lets the start-up and both loops
-* settle, where the default 10 us stopped halfway.
-optran 1 1 1 100n 300u 10u
+.include op_fallback.ctl
 setplot const
 let supply = @vdd[dc]
 

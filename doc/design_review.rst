@@ -158,8 +158,8 @@ Second review cases
    * - Phase margin passes without the nulling resistor.
      - serious
      - Zero and second pole over UGF are rows at every corner and temperature.
-     - Rows ``fz_buffer``, ``fnd_buffer``, ``fz_core``, ``fnd_core``; a planted Rz short is not
-       built yet (pending).
+     - Rows ``fz_buffer``, ``fnd_buffer``, ``fz_core``, ``fnd_core``; fault ``rz_short``
+       (caught by ``fz_buffer``).
    * - Trim span, step and code order are never checked.
      - serious
      - ``trim_steps`` simulates all 16 codes at 27 C at every corner.
@@ -195,11 +195,16 @@ Review of the first cut
    * - Transients stop on "Timestep too small" at an npn at -40 C, and operating points fail
        at -40 and 125 C.
      - serious
-     - Partly fixed. The bias npn's collectors sit in saturation behind cascodes that are still
-       off at -40 C; ``cshunt=1e-17`` lets the tt ramp through. Self-heating stays off in both
-       views; the extracted core drops its shorted dummies. Still open at -40 C.
-     - ``doc/notes/npn-transient.md``; rows ``startup_slow``, ``pm_core``, ``fz_core``,
-       ``fnd_core`` (pending).
+     - Partly fixed. A second AC sweep after ngspice's ramped fallback transient solved its
+       point with every source at zero; each loop-gain sweep now starts from a reset circuit,
+       and the stability benches fall back to a transient without the ramp, so every run of
+       ``stb_buffer`` and ``stb_core`` gives a value. The 10 ms ramp still stops where Q1 and
+       the bias npn turn on at 1.4 to 1.6 V of supply and -40 C (ss_cold, ff_hot); three
+       recorded attempts did not clear it. Self-heating stays off in both views; the extracted
+       core drops its shorted dummies.
+     - ``doc/notes/npn-transient.md``, ``doc/notes/bench-operating-point.md``; rows
+       ``pm_buffer``, ``pm_core`` (every run), ``startup_slow`` (pending); tests
+       ``op_check_span``, ``op_check_span_low``.
    * - ``vref`` peaks at 2.2 to 2.9 V during power-up.
      - serious
      - Not fixed. Three recorded attempts bring the peak to 0.91 to 1.07 V but the start-up
@@ -207,19 +212,22 @@ Review of the first cut
      - Rows ``startup_peak``, ``startup_peak_mc`` (pending); ``doc/notes/startup-overshoot.md``.
    * - The core loop's zero sits at 2.7 to 5.9 times the crossover.
      - serious
-     - Not fixed. With the figure measured from the OTA's response, the zero cannot be placed at
-       all, because the OTA's bias follows ``va`` at the loop's frequencies. Holding that bias
-       quiet in a bench run gave a zero at 2.6 to 3.7 times the crossover and 69 to 77 degrees;
-       filtering the output sink's bias gave 2.1 to 3.3 and 75 to 84 degrees at tt, but a
-       start-up of 22 to 24 us, so neither change was kept.
-     - Rows ``fz_core``, ``fnd_core``, ``pm_core`` (pending).
+     - Not fixed. Measured from the output stage's transadmittance, the zero sits at 2.60 to
+       5.50 times the crossover: the OTA's bias follows the trim code, and the core mirror's gm
+       falls with temperature. Cc went from 8.7 to 11.4 pF for the margin. Three recorded
+       attempts (two bias filters, an Rz that tracks 1/gm2) were not kept.
+     - Rows ``fz_core`` (pending), ``fnd_core`` and ``pm_core`` (met);
+       ``doc/notes/core-loop-bias.md``.
    * - Benches read devices by instance name, which extraction renames, and computed fz and fnd
        from part values.
      - serious
-     - The npn are judged by ``vx - va``; fz and fnd are fitted from the amplifier's open-loop
-       response in the whole circuit (``benches/ampfit.py``).
-     - ``tests/cases/ampfit_cases.py`` (both orders, right-half-plane zeros, missing and garbled
-       input); ``trim_tc`` and ``stb_core`` on the extracted cells.
+     - The npn are judged by ``vx - va``; fz and fnd come from the output stage's
+       transadmittance, which the loop-gain probe's two sweeps and a sweep into the bias line
+       give in the whole circuit (``benches/ampfit.py``). The first fit, of the whole loaded
+       amplifier, read the same right-half-plane zero with and without Rz.
+     - ``tests/cases/ampfit_cases.py`` (zero above and below its pole, gm2 doubled, a bias
+       gate driven by the loop, a right-half-plane zero, missing and garbled input);
+       ``doc/notes/compensation-fit.md``; ``trim_tc`` and ``stb_core`` on the extracted cells.
    * - ``selft=0`` is lost in extraction.
      - serious
      - Self-heating stays off in both views: the extracted core that the rows simulate is
@@ -241,6 +249,7 @@ Review of the first cut
    * - Phase margin alone can miss a slip in the compensation.
      - serious
      - Planted faults on the buffer: Cc at a tenth, and Cc wired past Rz.
-     - ``[[fault]]`` entries ``cc_slip`` and ``rz_short`` (``pm_buffer`` falls to -16 and 47.5
-       degrees at tt); ``q2_open`` in ``signoff/bgr_core.toml`` (lvs).
+     - ``[[fault]]`` entries ``cc_slip`` (caught by ``pm_buffer``) and ``rz_short`` (caught by
+       ``fz_buffer``, -9.4 to -10.3 at nine points); ``q2_open`` in ``signoff/bgr_core.toml``
+       (lvs).
 

@@ -48,7 +48,7 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/.spiceinit"
 } >"$work/run.sp"
 cd "$work"
 PDK=ihp-sg13g2 timeout 1200 ngspice -b run.sp >run.log 2>&1 || { tail -n 20 run.log; exit 1; }
-# the stability decks leave both sweeps of their loop-gain probe for the placement fit
+# the stability decks leave their three sweeps for the placement fit
 if compgen -G "amp_*" >/dev/null; then
   python3 "$root/benches/ampfit.py" . >>run.log || { tail -n 5 run.log; exit 1; }
 fi

@@ -24,26 +24,27 @@ Figures from `signoff run signoff/bgr.toml` as `make test` runs it: the core and
 | `vout_typ` | 0.8865 to 0.9135 V at tt, 27 C | 0.9010 V | met |
 | `vout_corners` | 0.8325 to 0.9675 V | 0.8924 to 0.9057 V | met |
 | `tc` | at most 60 ppm/C after one trim at 27 C | 14.6 to 38.9 ppm/C at nine process and supply points | met |
-| `tc_mc` | at most 80 ppm/C, 30 samples | 10.4 to 41.2 ppm/C | met |
+| `tc_mc` | at most 80 ppm/C, 30 samples | 11.0 to 44.5 ppm/C | met |
 | `vout_low`, `vout_high` | 0.8865 to 0.9135 V after trim | 0.8924 to 0.9011 V | met |
-| `vout_low_mc`, `vout_high_mc` | 0.8865 to 0.9135 V, 30 samples | 0.8915 to 0.9043 V | met |
-| `vout_untrimmed` (stretch) | reported | 0.8763 to 0.9292 V over 30 samples | reported |
-| `pm_buffer` (schematic) | at least 60 deg | 65.7 to 75.1 deg in 7 of 9 runs | open: two operating points |
-| `pm_core` | at least 55 deg | 50.8 to 62.2 deg in 5 of 9 runs | missed |
-| `startup` | at most 20 us | 10.9 to 16.5 us | met |
-| `startup_mc` | at most 20 us, 8 samples at -40 and 125 C | 11.8 to 14.8 us | met |
-| `psrr` | at least 50 dB at 1 kHz | 61.6 to 66.9 dB | met |
+| `vout_low_mc`, `vout_high_mc` | 0.8865 to 0.9135 V, 30 samples | 0.8916 to 0.9041 V | met |
+| `vout_untrimmed` (stretch) | reported | 0.8784 to 0.9309 V over 30 samples | reported |
+| `pm_buffer` (schematic) | at least 60 deg | 64.6 to 73.8 deg | met |
+| `pm_core` | at least 55 deg | 59.7 to 73.9 deg at codes 0, 8 and 15 | met |
+| `startup` | at most 20 us | 11.2 to 18.6 us | met |
+| `startup_mc` | at most 20 us, 8 samples at -40 and 125 C | 11.8 to 17.3 us | met |
+| `psrr` | at least 50 dB at 1 kHz | 61.5 to 66.4 dB | met |
 | `idd` | at most 200 uA at tt, 27 C | 127.9 uA | met |
 | `model` | within 1.5 mV | no model yet | open |
-| `gbw_buffer` (stretch) | at least 10 MHz | 10.6 to 14.1 MHz in 7 of 9 runs | reported |
-| `kick` (stretch) | at most 0.1 mV after 1 us | 0.3 uV or less | reported |
+| `gbw_buffer` (stretch) | at least 10 MHz | 10.4 to 14.0 MHz | reported |
+| `kick` (stretch) | at most 0.1 mV after 1 us | 1 uV or less | reported |
 | `trim_step_max`, `trim_monotonic` | steps 0.1 to 0.9% | 0.78 to 0.87% | met |
 | `trim_span_low`, `trim_span_high` | at least 6% | 6.17 to 6.23% | met |
-| `startup_peak`, `startup_peak_mc` | at most 1.0 V | 2.19 to 2.87 V | missed |
-| `startup_slow` | 0.8325 to 0.9675 V after a 10 ms ramp | 0.892 to 0.906 V in 6 of 9 runs | open: three runs at -40 C stop |
-| `startup_dead`, `startup_dead_mc` | 0.8325 to 0.9675 V after release from zero current | 0.886 to 0.919 V | met |
-| `fz_buffer`, `fnd_buffer` (schematic) | 2.5 to 3.5; at least 3.5 | fitted zero mostly in the right half plane | missed |
-| `fz_core`, `fnd_core` | 2.5 to 3.5; at least 4.5 | no consistent fit | missed |
+| `startup_peak`, `startup_peak_mc` | at most 1.0 V | 2.18 to 2.98 V | missed |
+| `startup_slow` | 0.8325 to 0.9675 V after a 10 ms ramp | 0.892 to 0.906 V in 7 of 9 runs | open: two runs at -40 C stop |
+| `startup_dead`, `startup_dead_mc` | 0.8325 to 0.9675 V after release from zero current | 0.891 to 0.921 V | met |
+| `fz_buffer`, `fnd_buffer` (schematic) | 2.5 to 3.5; at least 3.5 | 2.66 to 3.12; 3.65 to 4.02 | met |
+| `fz_core` | 2.5 to 3.5 | 2.60 to 5.50 at codes 0, 8 and 15, 15 of 27 outside | missed |
+| `fnd_core` | at least 4.5 | 7.6 to 13.1 | met |
 
 The rows from `trim_step_max` on are the project's own (`signoff/bgr.toml`). The drawn cells have configurations of their own, which end SIGNOFF PASS:
 
@@ -52,7 +53,7 @@ The rows from `trim_step_max` on are the project's own (`signoff/bgr.toml`). The
 | `signoff/bgr_core.toml` | `vbg_block`: vbg of the core alone where tap8 balances va, 0.8325 to 0.9675 V | 0.8970 to 0.9039 V (extracted); drc, lvs, pex; fault `q2_open` caught by lvs |
 | `signoff/bgr_ota.toml` | `ota_gain`: open-loop gain into 6.5 pF, at least 90 dB | 112.8 to 140.7 dB (extracted); drc, lvs, pex |
 
-A whole `bash .ci/run` took 12 min 49 s on 8 cores from a clean clone.
+A whole `bash .ci/run` took CITIME on 8 cores from a clean clone.
 
 Outside CI: `make mc-300` (300 samples of `trim_tc`, `doc/notes/mc-300.md`) gives 10.4 to 81.7 ppm/C, one sample over 80; `make crossings` (`doc/notes/crossings.md`) finds the buffer's placement out of its rows at two crossings.
 
@@ -103,8 +104,8 @@ Benches are plain ngspice decks in `benches/`, run by `signoff` at the corners o
 | `startup` | transient: 10 us ramp of vdd, code 8, 2 pF | `t_settle_us vout_v idd_ua vref_peak_v` |
 | `startup_slow` | transient: 10 ms ramp | `vout_slow_v vref_peak_v` |
 | `startup_dead` | transient: release of `vgp` from vdd with the supply up | `vout_dead_v vref_peak_v t_release_us` |
-| `stb_buffer` | AC loop gain at the buffer's `fb`, Tian's method, loop closed at DC; `benches/ampfit.py` after the run | `pm_deg ugf_mhz fz_ratio fnd_ratio` |
-| `stb_core` | AC loop gain at `vgp`, codes 0, 8 and 15; `benches/ampfit.py` after the run | `pm_deg ugf_mhz fz_ratio fnd_ratio` |
+| `stb_buffer` | AC loop gain at the buffer's `fb`, Tian's method, loop closed at DC, and a sweep into `ib_buf`; `benches/ampfit.py` after the run | `pm_deg ugf_mhz fz_ratio fnd_ratio` |
+| `stb_core` | AC loop gain at `vgp` and a sweep into `ib_ota`, codes 0, 8 and 15; `benches/ampfit.py` after the run | `pm_deg ugf_mhz fz_ratio fnd_ratio` |
 | `core_block` | DC: `bgr_core` alone, gate line swept from the bench, vbg where tap8 balances va | `vbg_v` |
 | `ota_block` | AC: `bgr_ota` alone into 6.5 pF, loop closed at DC only | `ota_gain_db` |
 | `psrr` | AC from vdd to `vref` and to `vbg` | `psrr_1k_db psrr_core_1k_db` |
@@ -116,9 +117,9 @@ The DC and AC benches start Newton from `benches/op_nodeset.inc`, the nets of a 
 
 Every figure is judged at the operating point of the analysis that made it. Every start-up run checks, before it prints any figure, that `vref` ended between 0.8325 and 0.9675 V, that the npn conduct (`vx - va` of at least 50 mV) and that the buffer balances within 5 mV, so a part that stalls can't pass on its own final value (`benches/op_check.ctl`). `kick` applies the same check to its own transient, and each AC sweep to its own operating point, read by probes whose ac value is the dc level of a net (`benches/op_ac.ctl`). The benches judge nets only, never devices by name, because extraction renames devices. `t_settle_us` counts from the start of the ramp to the last time `vref` leaves 1% of its final value; idle current is taken from the settled transient.
 
-The nulling zero and the second pole of each amplifier are fitted from the two sweeps of its loop-gain probe: the amplifier, with everything on the drive side of the cut, is solved as a two-port and closed by the sense side's load, and a two-zero, three-pole model is fitted to that response (`benches/ampfit.py`, tests in `tests/cases/ampfit_cases.py`).
+The nulling zero and the second pole of each amplifier come from its stability bench. Besides the loop-gain probe's two sweeps, a third sweep drives a current into the output stage's bias line, and the three give the output stage's transadmittance Y21 from its gate to its output current at each frequency. `benches/ampfit.py` fits the zero of Y21 and takes the second pole as gm2/(2 pi CL), with CL the capacitance on the sense side of the cut (tests in `tests/cases/ampfit_cases.py`, `doc/notes/compensation-fit.md`). Each loop-gain sweep starts from a reset circuit, because a second operating point after ngspice's ramped fallback transient solved with every source at zero (`doc/notes/bench-operating-point.md`).
 
-Planted faults are patches applied to a copy by signoff: `cc_slip` (the buffer's Cc at a tenth) and `rz_short` (Cc wired past the buffer's Rz) in `signoff/bgr.toml`, and `q2_open` (one Q2 unit left unconnected in the layout script, caught by lvs) in `signoff/bgr_core.toml`.
+Planted faults are patches applied to a copy by signoff: `cc_slip` (the buffer's Cc at a tenth, caught by `pm_buffer`) and `rz_short` (Cc wired past the buffer's Rz, caught by `fz_buffer`) in `signoff/bgr.toml`, and `q2_open` (one Q2 unit left unconnected in the layout script, caught by lvs) in `signoff/bgr_core.toml`.
 
 ## Layout
 
@@ -127,7 +128,7 @@ Planted faults are patches applied to a copy by signoff: `cc_slip` (the buffer's
 | Cell | Size | Matching |
 |---|---|---|
 | `bgr_core` | 283.4 x 181.4 um | the 27 matched npn in one common-centroid array with Q1's three at its centre and a dummy ring; mirror fingers interleaved 1234321 three times with end dummies; resistor rows of one rppd unit with R3 in the centre row, R2a and R2b symmetric about it and dummy units at the row ends |
-| `bgr_ota` | 217.9 x 93.8 um | input pair in one diffusion of ABBA fingers with end dummies, inside its own ring; folding sinks interleaved; Cc in two halves of 76 x 38 um (the kit's largest MIM is 5625 um2) |
+| `bgr_ota` | 228.9 x 104.8 um | input pair in one diffusion of ABBA fingers with end dummies, inside its own ring; folding sinks interleaved; Cc in two halves of 87 x 43.5 um (the kit's largest MIM is 5625 um2) |
 
 The whole-circuit rows simulate the core from `build/extracted_own/bgr_core.spice`: Magic's extraction with `selft=0` put back on every npn13G2 and the shorted dummies left out. Extraction keeps no instance parameters, and the kit's self-heating default and the shorted dummy npn both stop operating points (`doc/notes/npn-transient.md`). The dummies carry no current, and signoff's lvs drops them too.
 

@@ -47,6 +47,6 @@ A nodeset on a net that the netlist does not have stops ngspice. Extraction merg
 
 `loopgain.ctl` runs two AC sweeps, and each solves its own operating point. At ss_cold, 125 C, `stb_buffer`'s first point needed optran's transient (Newton, gmin and source stepping failed), which found the working state (vref 0.9054 V). The second sweep's point then converged by plain Newton to the all-zero state, every node at about 1e-38 V, and `op_ac.ctl` refused it. The same deck with `reset` before the second sweep, or with optran's supply ramp set to 0, solved the second point exactly as the first (73.6 degrees, hand runs of the signoff deck). After optran's ramped transient, ngspice solves the next operating point with the sources still at the ramp's start. `option ramptime=0` before the second sweep, and optran without source stepping, did not help. At tt, -40 C the second point of `stb_buffer` failed every method where the first had converged by source stepping, so the two points also started from different states.
 
-`loopgain.ctl` now resets the circuit before each sweep. A reset undoes `alter`, so `stb_core` sets its trim code by `alterparam`, which the reset keeps. At ss_cold, 125 C the transient with the 10 us ramp then stopped on "Timestep too small" at an npn for code 0 of `stb_core`, and without the ramp it ran through, so `stb_core` uses `optran 1 1 1 100n 300u 0`. With both, `stb_buffer` gave a value at all nine points (tt, -40 C: 68.8 degrees) and `stb_core` at ss_cold, 125 C (62.6 to 63.9 degrees), where neither had before.
+`loopgain.ctl` now resets the circuit before each sweep. A reset undoes `alter`, so `stb_core` sets its trim code by `alterparam`, which the reset keeps. At ss_cold, 125 C the transient with the 10 us ramp then stopped on "Timestep too small" at an npn for code 0 of `stb_core`, and without the ramp it ran through. Every bench now falls back to a transient with the supply switched on at once (`benches/op_fallback.ctl`). The DC benches had met the same trap: `trim_steps` runs sixteen operating points in a row, and at fs, 125 C and at ss with best-case passives, -40 C (`make crossings`) it gave no value with the ramp and ran through without it (hand runs of `sim/run.sh`). With both, `stb_buffer` gave a value at all nine points (tt, -40 C: 68.8 degrees) and `stb_core` at ss_cold, 125 C (62.6 to 63.9 degrees), where neither had before.
 
 `op_check.ctl` first held every bench to the output window of code 8. At 125 C code 0 of `stb_core` sits at 0.819 to 0.830 V, a working state below 0.8325 V, so a bench at another code sets `op_trim_span` (0.06 for codes 0 and 15) and the window widens by that fraction (tests `op_check_span`, `op_check_span_low`).

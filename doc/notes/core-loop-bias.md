@@ -4,7 +4,7 @@ The core OTA takes its bias from two npn units at Q1's VBE (`ib_ota`), a PTAT cu
 
 ## What the runs show
 
-- The OTA's open-loop response in the whole circuit (`stb_core`, its third sweep) has a pole near 0.25 times the loop's crossover and a zero near 1.1 to 1.3 times it, besides the nulling zero and the second pole. `benches/ampfit.py` fits two zeros and three poles and cannot place the nulling zero: the full signoff run on the extracted core and OTA printed zeros from -23 to +43 times the crossover.
+- The OTA's open-loop response in the whole circuit has a pole near 0.25 times the loop's crossover and a zero near 1.1 to 1.3 times it, besides the nulling zero and the second pole. The first version of `benches/ampfit.py`, which fitted two zeros and three poles to it, could not place the nulling zero: the full signoff run on the extracted core and OTA printed zeros from -23 to +43 times the crossover.
 - In a hand run of `stb_core` at tt, 27 C (extracted core and OTA), a 100 pF bench capacitor from `ib_ota` to vdd, which holds the bias quiet above a few kHz, moved the phase margin at codes 0, 8 and 15 from 62.0, 58.6 and 57.1 degrees to 77.4, 71.6 and 68.9, and the fit then placed the zero at 3.71, 2.99 and 2.56 times the crossover and the second pole at 5.8. With 30 pF the margins were 79.8, 73.0 and 69.7 degrees, but the zero was not yet placed (4.1 to 6.6).
 - The same path makes the start-up overshoot worse: when the core overshoots, `va` rises and the OTA's output sink pulls `vgp` further down (`doc/notes/startup-overshoot.md`).
 
@@ -24,7 +24,7 @@ Only the output sink carries the bias modulation straight into `vgp`; the first 
 
 The loop's margin and the placement come where they belong, but the filter's own 5 us settling shows in `vref` after power-up, past the 20 us allowed, and a bridge during the hold does not change that. The change was not kept.
 
-A filter of the bias must therefore come with a start-up that does not wait on it, or the PTAT share must come from a node that the loop does not move. Both are open, and `fz_core`, `fnd_core` and `pm_core` stay on `signoff/pending`.
+A filter of the bias must therefore come with a start-up that does not wait on it, or the PTAT share must come from a node that the loop does not move. Neither is built.
 
 ## With the zero measured
 
