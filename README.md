@@ -55,7 +55,7 @@ The rows from `trim_step_max` on are the project's own (`signoff/bgr.toml`). The
 
 A whole `bash .ci/run` took CITIME on 8 cores from a clean clone.
 
-Outside CI: `make mc-300` (300 samples of `trim_tc`, `doc/notes/mc-300.md`) gives 10.4 to 81.7 ppm/C, one sample over 80; `make crossings` (`doc/notes/crossings.md`) finds the buffer's placement out of its rows at two crossings.
+Outside CI: `make mc-300` (300 samples of `trim_tc`, `doc/notes/mc-300.md`) gives 10.4 to 81.7 ppm/C, one sample over 80; `make crossings` (`doc/notes/crossings.md`) gives a value at every crossing, and the buffer's margin and placement hold at all of them.
 
 ## Running it
 
