@@ -53,7 +53,7 @@ The rows from `trim_step_max` on are the project's own (`signoff/bgr.toml`). The
 | `signoff/bgr_core.toml` | `vbg_block`: vbg of the core alone where tap8 balances va, 0.8325 to 0.9675 V | 0.8970 to 0.9039 V (extracted); drc, lvs, pex; fault `q2_open` caught by lvs |
 | `signoff/bgr_ota.toml` | `ota_gain`: open-loop gain into 6.5 pF, at least 90 dB | 112.8 to 140.7 dB (extracted); drc, lvs, pex |
 
-A whole `bash .ci/run` took CITIME on 8 cores from a clean clone.
+A whole `bash .ci/run` took 16 min 13 s on 8 cores from a clean clone.
 
 Outside CI: `make mc-300` (300 samples of `trim_tc`, `doc/notes/mc-300.md`) gives 10.4 to 81.7 ppm/C, one sample over 80; `make crossings` (`doc/notes/crossings.md`) gives a value at every crossing, and the buffer's margin and placement hold at all of them.
 
