@@ -214,8 +214,9 @@ Review of the first cut
      - serious
      - Not fixed. Measured from the output stage's transadmittance, the zero sits at 2.60 to
        5.50 times the crossover: the OTA's bias follows the trim code, and the core mirror's gm
-       falls with temperature. Cc went from 8.7 to 11.4 pF for the margin. Three recorded
-       attempts (two bias filters, an Rz that tracks 1/gm2) were not kept.
+       falls with temperature. Cc went from 8.7 to 11.4 pF for the margin. The recorded
+       attempts (two bias filters; an Rz that tracks 1/gm2, its replica fed from the PTAT
+       bias, from the core mirror or from both) were not kept.
      - Rows ``fz_core`` (pending), ``fnd_core`` and ``pm_core`` (met);
        ``doc/notes/core-loop-bias.md``.
    * - Benches read devices by instance name, which extraction renames, and computed fz and fnd

@@ -41,4 +41,11 @@ A PMOS in weak inversion at VDS = 0 conducts I/VT of a replica with the same gat
 | 62/1 PMOS, replica 40/1 | 2.62 to 2.65 | 3.02 to 3.05 | 3.77 to 3.97 | 2.63 to 3.82 | 3.01 to 5.09; no value at -40 C | 66.6 to 77.5 |
 | 39/1 PMOS, replica 25/1 at XMO's density | 2.38 to 2.44 | 2.77 to 2.82 | 3.49 to 3.63 | not run | 3.61 to 4.67 at 125 C | 70.6 to 78.9 |
 
-The spread over the codes fell from 1.56 to 1.02, but the temperature now moves the ratio by 1.46. Taken apart from the fit at tt, code 8 (second row): gm2 stays at 96 to 99 uS and gm2 Rz falls from 3.29 to 3.01, while the crossover falls from 254 to 191 kHz between -40 and 125 C. The loop's feedback factor carries the core mirror's gm, which falls with the mobility. Holding both axes would take an Rz that also rises about as T^0.75, for example a weak-inversion replica fed from the mirror's own, temperature-flat current rather than from the PTAT bias; we estimate 1.14 over temperature and 1.17 over the codes for that, which still leaves little of the 2.5 to 3.5 window for the corners. The change was not kept: it needs new devices in the drawn OTA and still misses the row at both ends of temperature. `fz_core` stays on `signoff/pending` with the figures of the drawn design.
+The spread over the codes fell from 1.56 to 1.02, but the temperature now moves the ratio by 1.46. Taken apart from the fit at tt, code 8 (second row): gm2 stays at 96 to 99 uS and gm2 Rz falls from 3.29 to 3.01, while the crossover falls from 254 to 191 kHz between -40 and 125 C. The loop's feedback factor carries the core mirror's gm, which falls with the mobility. Holding both axes would take an Rz that also rises about as T^0.75. Two more hand runs fed the replica (0.3 to 0.36 uA through a 11/1 replica, with a 107/1 copy of XMO holding `r1` on 2.7 uA from `vbn`) from other currents, with a 34/1 Rz device (schematic, `stb_core` at tt):
+
+| Replica current | -40 C | 27 C | 125 C | pm_core (deg) |
+| --- | --- | --- | --- | --- |
+| from the core mirror (a 2/9 PMOS on `vgp`), temperature-flat | 4.07 to 6.34 | 3.22 to 4.50 | 2.80 to 3.39 | 61.9 to 81.0 |
+| half from the core mirror, half from `vbn` | 3.24 to 4.21 | 3.00 to 3.65 | 3.19 to 3.46 | 67.2 to 78.2 |
+
+The mirror's current turns the temperature trend round and brings the codes' spread back (1.4 to 1.6), since the crossover follows the PTAT bias while the mirror's current hardly follows the code. The blend holds the temperature but leaves 1.30 over the codes at -40 C, so its whole spread at tt alone (3.00 to 4.21) already fills the 2.5 to 3.5 window. None of these was kept: each needs new devices in the drawn OTA and still misses the row. `fz_core` stays on `signoff/pending` with the figures of the drawn design.
