@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Nulling zero and second pole of a Miller amplifier, from the two sweeps of a loop-gain probe.
+"""Nulling zero and second pole of a Miller amplifier, from the sweeps of its stability bench.
 
 A stability deck writes, for each sweep of loopgain.ctl (voltage injection to amp_v_NAME,
 current injection to amp_i_NAME) and for a third sweep with a current into the output stage's

@@ -66,7 +66,7 @@ set num_threads=1
 
 .control
 * AMPLIFIER RESPONSE
-* benches/ampfit.py solves the output stage from both sweeps after the run.
+* benches/ampfit.py solves the output stage from the three sweeps after the run.
 set amp_name = buffer
 set amp_stage = xbuf.stage1
 set amp_bias = ib_buf

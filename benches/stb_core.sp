@@ -87,7 +87,7 @@ foreach code 0 8 15
 
 .control
 * AMPLIFIER RESPONSE
-* benches/ampfit.py solves the OTA's output stage from both sweeps after the run.
+* benches/ampfit.py solves the OTA's output stage from the three sweeps after the run.
   set amp_name = code_$code
   set amp_stage = xota.x1
   set amp_bias = xota.vbn
