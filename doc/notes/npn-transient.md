@@ -21,7 +21,7 @@ Hand runs of the same deck:
 
 So the review's pair of options works because one of them gives the saturated bias collectors a capacitance. The event is not that node alone, though: 10 aF on the nets of the start-up, the trim tree and the buffer also let the tt run through, so it depends on the time steps that Newton takes past it. `cshunt=1e-17` is in `[spice]` and in `sim/run.sh` and `sim/gen_nodeset.py`. It is far below every real capacitance of the design, and the extracted netlists add the wiring of `qo` and `qb` as well.
 
-It is not the whole story. With `cshunt`, `startup_slow` at ss_cold, -40 C still stops at 5.795 ms (trouble with Q1a), and the full signoff run on the extracted core and OTA lost three `startup_slow` runs at -40 C (tt at 4.45 ms, trouble with an npn13G2 of the extracted core) and the operating points of four `stb_core` runs. The cascode bias that lags the mirror at -40 C is the design's part of it. These runs are on `signoff/pending`.
+It is not the whole story. With `cshunt`, `startup_slow` at ss_cold, -40 C still stops at 5.795 ms (trouble with Q1a), and the full signoff run on the extracted core and OTA lost three `startup_slow` runs at -40 C (tt at 4.45 ms, trouble with an npn13G2 of the extracted core) and the operating points of four `stb_core` runs. The cascode bias that lags the mirror at -40 C is the design's part of it. The four `stb_core` operating points turned out to be another trap, the source ramp that ngspice's fallback transient left behind (`doc/notes/bench-operating-point.md`), and they give values now; two `startup_slow` runs at -40 C are still on `signoff/pending`.
 
 ## Where the ramp stops
 
