@@ -11,14 +11,11 @@
 * The control part prints pm_deg and ugf_mhz, and leaves loop_ugf_hz, loop_pm_deg and
 * loop_dc_gain as variables for later control blocks, with the current-injection sweep as
 * the current plot. Set loop_fstart and loop_fstop beforehand to move the sweep (10 Hz to
-* 10 GHz otherwise). Each sweep solves its own operating point from a reset circuit, and each
-* is held to op_check.ctl. Without the reset, a sweep after an operating point that optran's
-* ramped transient had found solved its own point with every source still at the ramp's start,
-* and landed on the all-zero state (stb_buffer at ss_cold, 125 C); at tt, -40 C the second
-* point took another path than the first and failed. Values that a deck changes between sweeps
-* must therefore be set by alterparam, which the reset keeps. It quits with exit code 1, and
-* prints no figure, when either point is not the working one, the probe gives no data, the
-* loop is not closed, or the gain never crosses 1.
+* 10 GHz otherwise). Each sweep solves its own operating point from a reset circuit, so that
+* the second starts as the first did (doc/notes/bench-operating-point.md), and each is held to
+* op_check.ctl. A deck that changes values between sweeps sets them by alterparam, which the
+* reset keeps. It quits with exit code 1, and prints no figure, when either point is not the
+* working one, the probe gives no data, the loop is not closed, or the gain never crosses 1.
 Vloop loop_sense loop_drive dc 0 ac 1
 Iloop 0 loop_drive dc 0 ac 0
 
