@@ -62,6 +62,27 @@ if cold_points <> 11
   echo "the sweep below 27 C stopped short"
   quit 1
 end
+* A sweep solves its own first point. In one mismatch sample of 300 that point sat 81 mV off the
+* checked one at 27 C and the sweep came back over several steps (doc/notes/mc-300.md); such a
+* sweep is replaced by fresh operating points, which sweep_start.ctl then holds to the same test.
+if abs(hot[0] - vout[best]) > 0.2e-3
+  echo "the sweep above 27 C did not start at the checked operating point: fresh points instead"
+  let sweep_from = 27
+  let sweep_step = 7
+  let sweep_count = 15
+  .include temp_points.ctl
+  let hot = sweep_v
+  let hot_sense = sweep_sense
+end
+if abs(cold[0] - vout[best]) > 0.2e-3
+  echo "the sweep below 27 C did not start at the checked operating point: fresh points instead"
+  let sweep_from = 27
+  let sweep_step = -6.7
+  let sweep_count = 11
+  .include temp_points.ctl
+  let cold = sweep_v
+  let cold_sense = sweep_sense
+end
 if vecmin(hot_sense) < 0.05
   echo "the npn turned off in the sweep above 27 C"
   quit 1
@@ -70,6 +91,11 @@ if vecmin(cold_sense) < 0.05
   echo "the npn turned off in the sweep below 27 C"
   quit 1
 end
+let sweep_ref = vout[best]
+let sweep_v = hot
+.include sweep_start.ctl
+let sweep_v = cold
+.include sweep_start.ctl
 let box_sig = vector(4)
 let box_sig[0] = vecmin(hot)
 let box_sig[1] = vecmax(hot)

@@ -51,8 +51,10 @@ Serious findings
    * - The mismatch budget left out the trim residual, M2/M1 and R2a/R2b terms.
      - serious
      - Budgeted as planned: 594 um2 mirror devices at 0.35 V overdrive, 650 um2 input pair,
-       steps under 0.9%.
-     - Rows ``tc_mc``, ``vout_low_mc``, ``vout_high_mc``; ``make mc-300`` (not yet recorded).
+       steps under 0.9%. The core OTA's cascode bias was lowered so that the pair keeps its VSD
+       at 125 C (``doc/notes/mc-300.md``).
+     - Rows ``tc_mc``, ``vout_low_mc``, ``vout_high_mc``; ``make mc-300``: at most 58.9 ppm/C over
+       300 samples (``doc/notes/mc-300.md``).
    * - npn wired with VCE = 0 and Rd ending on Q2's emitter.
      - serious
      - Base tied to collector, emitter at vss; Rd and R1 end on Q2's collector-base node.

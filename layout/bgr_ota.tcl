@@ -148,7 +148,6 @@ mos no sg13_hv_nmos 10.8 9.6 2 conn_gates 1        ;# XMNOa, XMNOb
 mos nb sg13_hv_nmos 16 9.6 5 conn_gates 1          ;# XMNBa..e
 mos nt sg13_hv_nmos 2 9.6 5 conn_gates 1           ;# XMNTa..e
 mos nca sg13_hv_nmos 1 9.6 4 conn_gates 1          ;# XMNCa..d
-mos ncb sg13_hv_nmos 1 9.6 4 conn_gates 1          ;# XMNCe..h
 
 load bgr_ota
 select top cell
@@ -163,12 +162,10 @@ set xp_end [row {ph po pm pb2 pb0 pb1 pbt pt} $x0 $yp]
 set xn1_end [row {mc1 mc2 a1 b1 a2 b2 a3 b3 a4 b4 a5 b5} $x0 $yn1]
 set xn2_end [row {no nt nb} $x0 $yn2]
 
-# nca and ncb hang below nt, centred on it, in series through their right diffusions
+# nca hangs below nt, centred on it
 set xs $::D(nt,x)
 put nca $xs [expr {[ringb nt] - 0.15 - $ring_gap - 0.15 - $::D(nca,ry)}]
-put ncb $xs [expr {[ringb nca] - 0.15 - $ring_gap - 0.15 - $::D(ncb,ry)}]
 ringjoin [expr {$xs - 12.0}] [ringb nt] [ringt nca]
-ringjoin [expr {$xs - 12.0}] [ringb nca] [ringt ncb]
 
 # pair in its own ring of substrate ties, centred over the PMOS row
 set pair_x [expr {($x0 + $xp_end) / 2.0}]
@@ -330,7 +327,7 @@ via 2 $tx(vbn) [gtop a1]
 ringjoin $::D(a3,x) [ringb a3] $yn2
 
 # BIAS ROW WIRING
-foreach {name j} {no 2 nb 5 nt 5 ncb 0} { strap $name $j }
+foreach {name j} {no 2 nb 5 nt 5 nca 4} { strap $name $j }
 stack [col no 0] $::D(no,y) 1 3
 vwire m3 [col no 0] $::D(no,y) $t3(out)
 foreach {name k} {no 0 nt 2 nb 1} {
@@ -347,11 +344,6 @@ stack [col nca 0] $::D(nca,y) 2 3
 vwire m3 [col nca 0] $::D(nca,y) $t3(vbc)
 stack [col nt 0] $::D(nt,y) 1 3
 vwire m3 [col nt 0] $::D(nt,y) $t3(pt)
-# nca to ncb: gates joined, right diffusions in series
-vwire m2 [gate nca 1] [gbot nca] [gtop ncb] 0.3
-stack [col nca 4] $::D(nca,y) 1 3
-stack [col ncb 4] $::D(ncb,y) 1 3
-vwire m3 [col nca 4] $::D(nca,y) $::D(ncb,y)
 
 # CHANNELS
 # Metal2 runs along the channels, Metal3 up and down from the devices and in the trunks.

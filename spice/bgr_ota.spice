@@ -27,19 +27,19 @@ XMBT pt pt vdd vdd sg13_hv_pmos w=2u l=10u ng=1
 XMTa tail pt vdd vdd sg13_hv_pmos w=8u l=10u ng=1         ; tail 2.7 uA, 8x
 XMTb tail pt vdd vdd sg13_hv_pmos w=8u l=10u ng=1
 
-* vbc is one strongly inverted VGS (1/77) above ground, about 1.25 V, which leaves the fold
-* nodes near 0.6 V: enough VDS for the sinks and still 0.9 V of VSD for the input pair at 125 C.
+* vbc is one strongly inverted VGS (1/38) above ground. The fold nodes sit a cascode VGS below
+* it and rise with temperature, while the tail falls with va: with a 1/77 stack the pair had
+* 0.05 V of VSD at 125 C and its offset ran to 2 mV (doc/notes/mc-300.md). At 1/38 the fold
+* nodes span 0.36 V at -40 C (the sinks' VDS) to 0.57 V at 125 C, 0.41 V below the tail.
 XMNCa vbc vbc nc1 vss sg13_hv_nmos w=1u l=9.6u ng=1
 XMNCb nc1 vbc nc2 vss sg13_hv_nmos w=1u l=9.6u ng=1
 XMNCc nc2 vbc nc3 vss sg13_hv_nmos w=1u l=9.6u ng=1
-XMNCd nc3 vbc nc4 vss sg13_hv_nmos w=1u l=9.6u ng=1
-XMNCe nc4 vbc nc5 vss sg13_hv_nmos w=1u l=9.6u ng=1
-XMNCf nc5 vbc nc6 vss sg13_hv_nmos w=1u l=9.6u ng=1
-XMNCg nc6 vbc nc7 vss sg13_hv_nmos w=1u l=9.6u ng=1
-XMNCh nc7 vbc vss vss sg13_hv_nmos w=1u l=9.6u ng=1
+XMNCd nc3 vbc vss vss sg13_hv_nmos w=1u l=9.6u ng=1
 
 * INPUT PAIR
-* 650 um2 each (0.18 mV sigma); weak inversion at 1.35 uA, gm1 about 34 uS.
+* 650 um2 each (0.18 mV sigma); weak inversion at 1.35 uA, gm1 about 34 uS. Twice the area cut
+* the worst of 300 trimmed samples to 66 ppm/C, but its gate capacitance on the tap cost the core
+* loop 13 degrees of margin (doc/notes/mc-300.md).
 * The well is tied to the tail. The tap that drives inp has about 100k behind it, and with the
 * well at vdd the gate-to-body capacitance put a pole near 1 MHz into the core loop.
 XM1 f1 inp tail tail sg13_hv_pmos w=260u l=2.5u ng=20

@@ -22,29 +22,29 @@ Figures from `signoff run signoff/bgr.toml` as `make test` runs it: the core and
 | Row | Limit | Result | State |
 |---|---|---|---|
 | `vout_typ` | 0.8865 to 0.9135 V at tt, 27 C | 0.9010 V | met |
-| `vout_corners` | 0.8325 to 0.9675 V | 0.8924 to 0.9057 V | met |
-| `tc` | at most 60 ppm/C after one trim at 27 C | 14.6 to 38.9 ppm/C at nine process and supply points | met |
-| `tc_mc` | at most 80 ppm/C, 30 samples | 11.0 to 44.5 ppm/C | met |
-| `vout_low`, `vout_high` | 0.8865 to 0.9135 V after trim | 0.8924 to 0.9011 V | met |
-| `vout_low_mc`, `vout_high_mc` | 0.8865 to 0.9135 V, 30 samples | 0.8916 to 0.9041 V | met |
-| `vout_untrimmed` (stretch) | reported | 0.8784 to 0.9309 V over 30 samples | reported |
-| `pm_buffer` (schematic) | at least 60 deg | 64.6 to 73.8 deg | met |
-| `pm_core` | at least 55 deg | 59.7 to 73.9 deg at codes 0, 8 and 15 | met |
-| `startup` | at most 20 us | 11.2 to 18.6 us | met |
-| `startup_mc` | at most 20 us, 8 samples at -40 and 125 C | 11.8 to 17.3 us | met |
-| `psrr` | at least 50 dB at 1 kHz | 61.5 to 66.4 dB | met |
+| `vout_corners` | 0.8325 to 0.9675 V | 0.8936 to 0.9057 V | met |
+| `tc` | at most 60 ppm/C after one trim at 27 C | 14.3 to 28.4 ppm/C at nine process and supply points | met |
+| `tc_mc` | at most 80 ppm/C, 30 samples | 10.1 to 56.5 ppm/C | met |
+| `vout_low`, `vout_high` | 0.8865 to 0.9135 V after trim | 0.8936 to 0.9010 V | met |
+| `vout_low_mc`, `vout_high_mc` | 0.8865 to 0.9135 V, 30 samples | 0.8927 to 0.9049 V | met |
+| `vout_untrimmed` (stretch) | reported | 0.8733 to 0.9317 V over 30 samples | reported |
+| `pm_buffer` (schematic) | at least 60 deg | 64.5 to 73.8 deg | met |
+| `pm_core` | at least 55 deg | 59.4 to 67.7 deg at codes 0, 8 and 15 | met |
+| `startup` | at most 20 us | 11.3 to 18.0 us | met |
+| `startup_mc` | at most 20 us, 8 samples at -40 and 125 C | 11.6 to 14.9 us | met |
+| `psrr` | at least 50 dB at 1 kHz | 56.2 to 66.4 dB | met |
 | `idd` | at most 200 uA at tt, 27 C | 127.9 uA | met |
 | `model` | within 1.5 mV | no model yet | open |
 | `gbw_buffer` (stretch) | at least 10 MHz | 10.4 to 14.0 MHz | reported |
 | `kick` (stretch) | at most 0.1 mV after 1 us | 1 uV or less | reported |
 | `trim_step_max`, `trim_monotonic` | steps 0.1 to 0.9% | 0.78 to 0.87% | met |
 | `trim_span_low`, `trim_span_high` | at least 6% | 6.17 to 6.23% | met |
-| `startup_peak`, `startup_peak_mc` | at most 1.0 V | 2.18 to 2.98 V | missed |
-| `startup_slow` | 0.8325 to 0.9675 V after a 10 ms ramp | 0.892 to 0.906 V in 7 of 9 runs | open: two runs at -40 C stop |
-| `startup_dead`, `startup_dead_mc` | 0.8325 to 0.9675 V after release from zero current | 0.891 to 0.921 V | met |
+| `startup_peak`, `startup_peak_mc` | at most 1.0 V | 2.18 to 3.01 V | missed |
+| `startup_slow` | 0.8325 to 0.9675 V after a 10 ms ramp | 0.8936 to 0.9057 V | met |
+| `startup_dead`, `startup_dead_mc` | 0.8325 to 0.9675 V after release from zero current | 0.8916 to 0.9186 V | met |
 | `fz_buffer`, `fnd_buffer` (schematic) | 2.5 to 3.5; at least 3.5 | 2.66 to 3.12; 3.65 to 4.02 | met |
-| `fz_core` | 2.5 to 3.5 | 2.60 to 5.50 at codes 0, 8 and 15, 15 of 27 outside | missed |
-| `fnd_core` | at least 4.5 | 7.6 to 13.1 | met |
+| `fz_core` | 2.5 to 3.5 | 2.61 to 5.45 at codes 0, 8 and 15, 13 of 27 outside | missed |
+| `fnd_core` | at least 4.5 | 7.7 to 12.7 | met |
 
 The rows from `trim_step_max` on are the project's own (`signoff/bgr.toml`). The drawn cells have configurations of their own, which end SIGNOFF PASS:
 
@@ -55,7 +55,7 @@ The rows from `trim_step_max` on are the project's own (`signoff/bgr.toml`). The
 
 A whole `bash .ci/run` took 16 min 13 s on 8 cores from a clean clone.
 
-Outside CI: `make mc-300` (300 samples of `trim_tc`, `doc/notes/mc-300.md`) gives 10.4 to 81.7 ppm/C, one sample over 80; `make crossings` (`doc/notes/crossings.md`) gives a value at every crossing, and the buffer's margin and placement hold at all of them.
+Outside CI: `make mc-300` (300 samples of `trim_tc`, `doc/notes/mc-300.md`) gives at most 58.9 ppm/C, no sample over 60; `make crossings` (`doc/notes/crossings.md`) gives a value at every crossing, and the buffer's margin and placement hold at all of them.
 
 ## Running it
 

@@ -58,3 +58,7 @@ Every npn keeps `selft=0`, in the schematic and in the extracted netlist, so bot
 ## Dummies in the extracted core
 
 The drawn core has 24 dummy npn, 94 dummy rppd units and 6 dummy PMOS, each with all its terminals on one net, so that LVS drops them. A hand operating point of `trim_tc`'s deck on the extracted core failed every method with all of them in, and converged with the 24 shorted npn left out, whatever the self-heating setting. They carry no current and touch no other net, so `build/extracted_own/bgr_core.spice` leaves out every device whose terminals share one net. With that, `trim_tc` at tt on the extracted core and OTA takes 13 s and gives 14.6 to 15.0 ppm/C.
+
+## After the OTA's cascode bias change
+
+The full signoff run after `vbc` in the core OTA moved to a 1/38 stack (`doc/notes/mc-300.md`) ran `startup_slow` through at all nine points, 0.8936 to 0.9057 V, with ss_cold and ff_hot at -40 C among them. Nothing in the bias npn's leg changed, and the stop had already moved between corners with small changes, so we read this as the netlist of the moment passing rather than a cure. The rows `startup_slow` of every full run will show if it comes back.
