@@ -45,10 +45,59 @@ build/extracted_own/bgr_core.spice: build/layout/bgr_core.gds spice/bgr_core.spi
 
 test: units cases lub signoff
 
-cases:
+cases: model-test
 	bash tests/run_cases.sh
 	python3 tests/cases/ampfit_cases.py
+	python3 tests/cases/model_cases.py
 	bash tests/cases/lub_run.sh
+
+# REAL-NUMBER MODEL
+# The self-checking testbench under Icarus and Verilator, each built without a warning. The
+# points testbench is built alongside so that it stays clean too. A model run on a missing or a
+# garbled parameter file must stop with its message and a non-zero exit in both.
+MODEL_TB := model/bgr_ref.sv tests/model/bgr_ref_tb.sv
+MODEL_POINTS := model/bgr_ref.sv model/bgr_ref_points.sv
+MODEL_PARAMS := tests/cases/bgr_ref_tt.params
+MODEL_BAD_PARAMS := build/model/missing.params tests/cases/bgr_ref_garbled.params
+MODEL_PASS := bgr_ref_tb: pass
+ICARUS_DIR := build/model/icarus
+VERILATOR_DIR := build/model/verilator
+
+.PHONY: model-icarus model-verilator model-test
+
+model-icarus:
+	mkdir -p $(ICARUS_DIR)
+	iverilog -g2012 -Wall -s bgr_ref_tb -o $(ICARUS_DIR)/bgr_ref_tb.vvp $(MODEL_TB) \
+	  >$(ICARUS_DIR)/build.log 2>&1 && \
+	  iverilog -g2012 -Wall -s bgr_ref_points -o $(ICARUS_DIR)/bgr_ref_points.vvp $(MODEL_POINTS) \
+	  >>$(ICARUS_DIR)/build.log 2>&1; \
+	  status=$$?; cat $(ICARUS_DIR)/build.log; test $$status -eq 0 && test ! -s $(ICARUS_DIR)/build.log
+	vvp -n $(ICARUS_DIR)/bgr_ref_tb.vvp +params=$(MODEL_PARAMS) >$(ICARUS_DIR)/run.log 2>&1; \
+	  status=$$?; cat $(ICARUS_DIR)/run.log; \
+	  test $$status -eq 0 && test "$$(tail -n 1 $(ICARUS_DIR)/run.log)" = "$(MODEL_PASS)"
+
+model-verilator:
+	mkdir -p $(VERILATOR_DIR)
+	verilator --binary --timing -Wall -j 1 --top-module bgr_ref_tb -Mdir $(VERILATOR_DIR) $(MODEL_TB) \
+	  >$(VERILATOR_DIR)/build.log 2>&1 && \
+	  verilator --lint-only --timing -Wall --top-module bgr_ref_points $(MODEL_POINTS) \
+	  >>$(VERILATOR_DIR)/build.log 2>&1; \
+	  status=$$?; if [ $$status -ne 0 ] || grep -q '%Warning' $(VERILATOR_DIR)/build.log; then \
+	    cat $(VERILATOR_DIR)/build.log; exit 1; fi
+	$(VERILATOR_DIR)/Vbgr_ref_tb +verilator+quiet +params=$(MODEL_PARAMS) >$(VERILATOR_DIR)/run.log 2>&1; \
+	  status=$$?; cat $(VERILATOR_DIR)/run.log; \
+	  test $$status -eq 0 && test "$$(tail -n 1 $(VERILATOR_DIR)/run.log)" = "$(MODEL_PASS)"
+
+model-test: model-icarus model-verilator
+	rm -f build/model/missing.params
+	status=0; for params in $(MODEL_BAD_PARAMS); do \
+	  for run in "vvp -n $(ICARUS_DIR)/bgr_ref_tb.vvp" "$(VERILATOR_DIR)/Vbgr_ref_tb +verilator+quiet"; do \
+	    if $$run +params=$$params >build/model/refused.log 2>&1; then \
+	      echo "$$run +params=$$params exited 0"; status=1; \
+	    elif ! grep -m 1 'bgr_ref: ' build/model/refused.log; then \
+	      echo "$$run +params=$$params stopped without its message"; status=1; fi; \
+	  done; \
+	done; exit $$status
 
 # LU.b as the specification states it, on every drawn cell
 lub: layout

@@ -112,8 +112,9 @@ Minor findings
      - Netlists.
    * - The model needs curvature and the 16-code table.
      - minor
-     - The model is not built yet.
-     - Row ``model`` (pending).
+     - VBE carries the T ln(T/T0) term, fitted to a unit's VBE at -40, 27 and 125 C; the codes use
+       the tap positions that ``spice/gen_units.py`` builds and the pins' binary weights.
+     - Row ``model``; ``tests/cases/model_cases.py`` holds the model's taps to ``gen_units.py``.
    * - VBE at 125 C is 0.58 V, not 0.51 V; the core loop's feedback factor follows the selected
        tap and moves about 8% with the code.
      - minor
@@ -121,9 +122,9 @@ Minor findings
      - ``stb_core`` (codes 0, 8 and 15); rows ``pm_core``, ``fz_core``, ``fnd_core``.
    * - Budgets that close as planned: supply current, CI time, area.
      - minor
-     - Supply current is a row; CI time is stated in the README from the CI run; no cell is drawn
-       yet, so area is not known.
-     - Row ``idd``; ``bash .ci/run``.
+     - Supply current is a row; CI time is stated in the README from the CI run; the drawn cells'
+       sizes are in the README and the datasheet.
+     - Row ``idd``; ``bash .ci/run``; ``make layout``.
 
 Second review cases
 -------------------
@@ -239,12 +240,15 @@ Review of the first cut
      - ``doc/notes/npn-transient.md``; whole-circuit rows on the extracted core.
    * - The model's textbook equations miss this core.
      - serious
-     - The model is not built yet.
-     - Row ``model`` (pending).
+     - ``model/bgr_ref.sv`` solves this core's loop by fixed-point steps at each temperature, with
+       R2b on the gain string, the OTA's offset and the bias npn's base current on ``va``
+       (``doc/notes/model.md``).
+     - Row ``model`` at every corner (``benches/model.py``); ``tests/cases/model_cases.py``.
    * - A model compared at codes 0, 8 and 15 cannot see a swap of two low trim bits.
      - serious
-     - The model is not built yet.
-     - Row ``model``, ``fault-trim-order`` (pending).
+     - The model is compared at codes 0, 1, 2, 4, 8 and 15 at 27 C and at the trimmed code from
+       -40 to 125 C.
+     - Row ``model``; ``[[fault]]`` ``trim_order`` (the pins reversed inside ``bgr_trim``).
    * - LU.b as the kit's deck tests it passes a long NMOS stack with one tie at its end.
      - serious
      - As the own LU.b check above.

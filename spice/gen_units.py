@@ -67,6 +67,18 @@ class Netlist:
         return whole + sum(1 / c for c in groups)
 
 
+def built():
+    """Units as typed out, which the fractions round: R2, R3, R1, Rd and each tap above Q2."""
+    def units(value):
+        whole, groups = split(value)
+        return whole + sum(1 / c for c in groups)
+    lengths = [RD_UNITS] + TAPS + [0.0]
+    segments = [units(lengths[k] - lengths[k + 1]) for k in range(len(lengths) - 1)]
+    taps = [sum(segments[k + 1:]) for k in range(len(TAPS))]
+    return {"r2": units(R2_UNITS), "r3": units(R3_UNITS), "r1": units(R1_UNITS), "rd": sum(segments),
+            "taps": taps}
+
+
 def block(name, ports, body):
     net = Netlist()
     body(net)

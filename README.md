@@ -67,7 +67,7 @@ make sim     # the whole reference at typical: vref, supply current, start-up ti
 make test    # the measurement tests in tests/cases, LU.b, then signoff run on every configuration
 ```
 
-`bash .ci/run` is what CI runs: it installs what is missing, runs `make test` and prints `signoff/pending`. The machine also needs Magic, netgen and KLayout, and Python 3 with numpy and the klayout module.
+`bash .ci/run` is what CI runs: it installs what is missing, runs `make test` and prints `signoff/pending`. The machine also needs Magic, netgen and KLayout, Icarus Verilog and Verilator, and Python 3 with numpy and the klayout module.
 
 Design runs outside CI:
 
@@ -78,7 +78,20 @@ Design runs outside CI:
 | `make dead-start` | release from the zero-current state at tt, -40, 27 and 125 C |
 | `make mc-300` | trim_tc over 300 mismatch samples at tt (`doc/notes/mc-300.md`) |
 | `make crossings` | each block's shortest bench where the specification's ranges cross (`doc/notes/crossings.md`) |
-| `make plots` | `doc/bgr_core.png` and `doc/bgr_ota.png` from the built GDS |
+| `make plots` | `doc/bgr_core.png` and `doc/bgr_ota.png` from the built GDS, and the datasheet's plots in `doc/plots/` from the last `signoff run` |
+| `python3 sim/datasheet_table.py` | the datasheet's table of rows from the last `signoff run` |
+
+## Model
+
+`model/bgr_ref.sv` is a real-number SystemVerilog model of the whole reference for chip-level simulation, with ports `vdd` (real, V), `trim[3:0]`, `temp_c` (real, junction temperature in C) and `vref` (real, V). It solves this core's loop at each temperature and code from parameters that the `model` bench measures in block runs at each corner, and it adds line regulation, the start-up delay and the buffer's second-order settling in explicit 1 ns steps (`doc/notes/model.md`). It reads its parameters at time 0 from the file named by `+params=FILE`; `tests/cases/bgr_ref_tt.params` is a set at tt, and a bench run leaves the set of its corner in its run folder as `bgr_ref.params`. The same sources run in both simulators:
+
+```
+make model-icarus     # iverilog -g2012, then vvp with +params=tests/cases/bgr_ref_tt.params
+make model-verilator  # verilator --binary --timing -Wall, then the built testbench
+make model-test       # both, and a missing and a garbled parameter file, which must stop both
+```
+
+This IP has no digital logic: the four trim pins drive the pass-switch tree of `bgr_trim` through inverters, so no logic bench, synthesis or place-and-route flow applies.
 
 ## Blocks
 
@@ -110,16 +123,17 @@ Benches are plain ngspice decks in `benches/`, run by `signoff` at the corners o
 | `ota_block` | AC: `bgr_ota` alone into 6.5 pF, loop closed at DC only | `ota_gain_db` |
 | `psrr` | AC from vdd to `vref` and to `vbg` | `psrr_1k_db psrr_core_1k_db` |
 | `kick` | transient: 100 fC into the 2 pF load | `err_1us_mv` |
+| `model` | command `benches/model.py`: block runs for the model's parameters, the whole reference trimmed and swept, the model under Icarus and Verilator | `model_err_mv` |
 
 The DC and AC benches start Newton from `benches/op_nodeset.inc`, the nets of a settled power-up at 2.7 and 3.6 V written as straight lines in vdd, which `sim/gen_nodeset.py` types out and `make units` checks (`doc/notes/bench-operating-point.md`).
 
-`trim_tc` trims at 27 C as the specification asks and then sweeps -40 to 125 C itself, so its rows run it at 27 C at each process corner and supply.
+`trim_tc` trims at 27 C as the specification asks and then sweeps -40 to 125 C itself, so its rows run it at 27 C at each process corner and supply. Each sweep must start at the operating point that the trim search checked, or it is replaced by fresh operating points at the same temperatures (`doc/notes/mc-300.md`).
 
 Every figure is judged at the operating point of the analysis that made it. Every start-up run checks, before it prints any figure, that `vref` ended between 0.8325 and 0.9675 V, that the npn conduct (`vx - va` of at least 50 mV) and that the buffer balances within 5 mV, so a part that stalls can't pass on its own final value (`benches/op_check.ctl`). `kick` applies the same check to its own transient, and each AC sweep to its own operating point, read by probes whose ac value is the dc level of a net (`benches/op_ac.ctl`). The benches judge nets only, never devices by name, because extraction renames devices. `t_settle_us` counts from the start of the ramp to the last time `vref` leaves 1% of its final value; idle current is taken from the settled transient.
 
 The nulling zero and the second pole of each amplifier come from its stability bench. Besides the loop-gain probe's two sweeps, a third sweep drives a current into the output stage's bias line, and the three give the output stage's transadmittance Y21 from its gate to its output current at each frequency. `benches/ampfit.py` fits the zero of Y21 and takes the second pole as gm2/(2 pi CL), with CL the capacitance on the sense side of the cut (tests in `tests/cases/ampfit_cases.py`, `doc/notes/compensation-fit.md`). Each loop-gain sweep starts from a reset circuit, because a second operating point after ngspice's ramped fallback transient solved with every source at zero (`doc/notes/bench-operating-point.md`).
 
-Planted faults are patches applied to a copy by signoff: `cc_slip` (the buffer's Cc at a tenth, caught by `pm_buffer`) and `rz_short` (Cc wired past the buffer's Rz, caught by `fz_buffer`) in `signoff/bgr.toml`, and `q2_open` (one Q2 unit left unconnected in the layout script, caught by lvs) in `signoff/bgr_core.toml`.
+Planted faults are patches applied to a copy by signoff: `cc_slip` (the buffer's Cc at a tenth, caught by `pm_buffer`), `rz_short` (Cc wired past the buffer's Rz, caught by `fz_buffer`) and `trim_order` (the trim pins reversed inside `bgr_trim`, caught by `model`) in `signoff/bgr.toml`, and `q2_open` (one Q2 unit left unconnected in the layout script, caught by lvs) in `signoff/bgr_core.toml`.
 
 ## Layout
 
