@@ -27,7 +27,7 @@ end
 * A sweep solves its own first point. In one mismatch sample of 300 that point sat 81 mV off the
 * checked one at 27 C and the sweep came back over several steps (doc/notes/mc-300.md); such a
 * sweep is replaced by fresh operating points, which sweep_start.ctl then holds to the same test.
-if abs(hot[0] - vout[best]) > 0.2e-3
+if abs(hot[0] - vout[best]) > 1e-3
   echo "the sweep above 27 C did not start at the checked operating point: fresh points instead"
   let sweep_from = 27
   let sweep_step = 7
@@ -36,7 +36,7 @@ if abs(hot[0] - vout[best]) > 0.2e-3
   let hot = sweep_v
   let hot_sense = sweep_sense
 end
-if abs(cold[0] - vout[best]) > 0.2e-3
+if abs(cold[0] - vout[best]) > 1e-3
   echo "the sweep below 27 C did not start at the checked operating point: fresh points instead"
   let sweep_from = 27
   let sweep_step = -6.7

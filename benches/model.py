@@ -51,24 +51,35 @@ def deck(template, header, netlist, path):
         out.write("\n".join(body))
 
 
-def ngspice(path, work):
+def ngspice(paths, work):
+    """Runs the decks side by side, one ngspice each, and returns their logs."""
     spiceinit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     shutil.copy(spiceinit, os.path.join(work, ".spiceinit"))
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    log = os.path.splitext(path)[0] + ".log"
-    with open(log, "w") as out:
+    runs = []
+    for path in paths:
+        log = open(os.path.splitext(path)[0] + ".log", "w")
+        runs.append((path, log, subprocess.Popen(["ngspice", "-b", path], cwd=work, stdout=log,
+                                                 stderr=subprocess.STDOUT, env=environment)))
+    texts, failures = {}, []
+    for path, log, process in runs:
         try:
-            result = subprocess.run(["ngspice", "-b", path], cwd=work, stdout=out, stderr=subprocess.STDOUT,
-                                    env=environment, timeout=60 * MINUTES)
+            process.wait(timeout=60 * MINUTES)
         except subprocess.TimeoutExpired:
-            raise BenchError(f"{os.path.basename(path)}: ngspice timed out")
-    with open(log) as source:
-        text = source.read()
-    if result.returncode != 0:
-        raise BenchError(f"{os.path.basename(path)}: ngspice exit code {result.returncode}, see {log}")
-    if re.search(r"^Error", text, re.M):
-        raise BenchError(f"{os.path.basename(path)}: ngspice error, see {log}")
-    return text
+            process.kill()
+            process.wait()
+            failures.append(f"{os.path.basename(path)}: ngspice timed out")
+        log.close()
+        with open(log.name) as source:
+            text = source.read()
+        if process.returncode != 0:
+            failures.append(f"{os.path.basename(path)}: ngspice exit code {process.returncode}, see {log.name}")
+        elif re.search(r"^Error", text, re.M):
+            failures.append(f"{os.path.basename(path)}: ngspice error, see {log.name}")
+        texts[path] = text
+    if failures:
+        raise BenchError("; ".join(failures))
+    return [texts[path] for path in paths]
 
 
 # PARSING
@@ -222,11 +233,11 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
 
-    texts = {}
-    for name in ("model_blocks", "model_ref", "model_startup"):
-        path = os.path.join(work, name + ".sp")
+    names = ("model_blocks", "model_codes", "model_ref", "model_startup")
+    paths = [os.path.join(work, name + ".sp") for name in names]
+    for name, path in zip(names, paths):
         deck(name + ".sp", header, netlist, path)
-        texts[name] = ngspice(path, work)
+    texts = dict(zip(names, ngspice(paths, work)))
 
     values = block_figures(texts["model_blocks"])
     values["corner_vdd_v"] = vdd
@@ -241,7 +252,7 @@ def main():
     write_parameters(parameters, values, corner)
     read_parameters(parameters)
 
-    reference = reference_points(texts["model_ref"])
+    reference = reference_points(texts["model_codes"] + texts["model_ref"])
     points = os.path.join(work, "points.txt")
     with open(points, "w") as out:
         for temperature, code, _ in reference:

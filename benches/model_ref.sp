@@ -1,23 +1,8 @@
-maypole-ref against its model: trimmed drift, codes at 27 C and line regulation
+maypole-ref against its model: trimmed drift and line regulation
 
 .include ../spice/bgr_top.spice
 
-* SUPPLY, LOAD AND PINS
-Vdd vdd 0 {vdd}
-Cload vref 0 2p
-Vt0 s0 0 0
-Vt1 s1 0 0
-Vt2 s2 0 0
-Vt3 s3 0 {vdd}
-Rt0 s0 trim0 1k
-Rt1 s1 trim1 1k
-Rt2 s2 trim2 1k
-Rt3 s3 trim3 1k
-
-Xref vdd 0 trim0 trim1 trim2 trim3 vref bgr_top
-
-.include op_nodeset.inc
-.nodeset v(vref)=0.9
+.include ref_pins.inc
 
 .control
 set num_threads=1
@@ -29,12 +14,23 @@ let supply = @vdd[dc]
 option temp=27
 .include trim_search.ctl
 
-* CODES THAT EXPOSE THE PIN ORDER
-foreach point_code 0 1 2 4 8 15
-  let search_code = $point_code
-  .include trim_point.ctl
-  let point_v = vout[search_code]
-  echo "point 27 $point_code $&point_v"
+* DRIFT AT THE CHOSEN CODE
+let search_code = best
+.include trim_point.ctl
+.include drift.ctl
+let point_k = 0
+while point_k < 15
+  let point_t = 27 + 7*point_k
+  let point_v = hot[point_k]
+  echo "point $&point_t $&best $&point_v"
+  let point_k = point_k + 1
+end
+let point_k = 1
+while point_k < 11
+  let point_t = 27 - 6.7*point_k
+  let point_v = cold[point_k]
+  echo "point $&point_t $&best $&point_v"
+  let point_k = point_k + 1
 end
 
 * SUPPLY AT THE CHOSEN CODE
@@ -70,23 +66,6 @@ end
 let vdd_on_v = line_vdd[line_k]
 echo "vdd_on_v = $&vdd_on_v"
 
-* DRIFT AT THE CHOSEN CODE
-.include trim_point.ctl
-.include drift.ctl
-let point_k = 0
-while point_k < 15
-  let point_t = 27 + 7*point_k
-  let point_v = hot[point_k]
-  echo "point $&point_t $&best $&point_v"
-  let point_k = point_k + 1
-end
-let point_k = 1
-while point_k < 11
-  let point_t = 27 - 6.7*point_k
-  let point_v = cold[point_k]
-  echo "point $&point_t $&best $&point_v"
-  let point_k = point_k + 1
-end
 echo "code = $&best"
 .endc
 

@@ -243,12 +243,14 @@ Review of the first cut
      - ``model/bgr_ref.sv`` solves this core's loop by fixed-point steps at each temperature, with
        R2b on the gain string, the OTA's offset and the bias npn's base current on ``va``
        (``doc/notes/model.md``).
-     - Row ``model`` at every corner (``benches/model.py``); ``tests/cases/model_cases.py``.
+     - Row ``model`` at every corner (``benches/model.py``): 0.44, 0.50 and 0.64 mV at tt, ss_cold
+       and ff_hot (``signoff sim`` of ``model``); ``tests/cases/model_cases.py``.
    * - A model compared at codes 0, 8 and 15 cannot see a swap of two low trim bits.
      - serious
      - The model is compared at codes 0, 1, 2, 4, 8 and 15 at 27 C and at the trimmed code from
        -40 to 125 C.
-     - Row ``model``; ``[[fault]]`` ``trim_order`` (the pins reversed inside ``bgr_trim``).
+     - Row ``model``; ``[[fault]]`` ``trim_order`` (the pins reversed inside ``bgr_trim``), caught
+       at 66 to 89 mV in the full signoff run.
    * - LU.b as the kit's deck tests it passes a long NMOS stack with one tie at its end.
      - serious
      - As the own LU.b check above.

@@ -17,7 +17,7 @@ maypole-ref is a buffered 0.900 V bandgap reference on IHP SG13G2 for 2 pF ADC r
 
 ## Results
 
-Figures from `signoff run signoff/bgr.toml` as `make test` runs it: the core and its OTA are the drawn cells, simulated from their extracted netlists (Magic's extraction, capacitance only), while the trim tree, buffer and start-up are schematic. Rows marked (schematic) are the buffer's alone. Corners: tt 3.3 V; ss_cold ss, 2.7 V, wcs resistors, capacitors and npn; ff_hot ff, 3.6 V, bcs. Every open row is on `signoff/pending` with its reason.
+The datasheet, `doc/datasheet.md`, gives every row at each corner with its margin, the mismatch figures, the trim procedure and the plots. Figures from `signoff run signoff/bgr.toml` as `make test` runs it: the core and its OTA are the drawn cells, simulated from their extracted netlists (Magic's extraction, capacitance only), while the trim tree, buffer and start-up are schematic. Rows marked (schematic) are the buffer's alone. Corners: tt 3.3 V; ss_cold ss, 2.7 V, wcs resistors, capacitors and npn; ff_hot ff, 3.6 V, bcs. Every open row is on `signoff/pending` with its reason.
 
 | Row | Limit | Result | State |
 |---|---|---|---|
@@ -34,7 +34,7 @@ Figures from `signoff run signoff/bgr.toml` as `make test` runs it: the core and
 | `startup_mc` | at most 20 us, 8 samples at -40 and 125 C | 11.6 to 14.9 us | met |
 | `psrr` | at least 50 dB at 1 kHz | 56.2 to 66.4 dB | met |
 | `idd` | at most 200 uA at tt, 27 C | 127.9 uA | met |
-| `model` | within 1.5 mV | no model yet | open |
+| `model` | within 1.5 mV | 0.44, 0.50 and 0.64 mV at tt, ss_cold and ff_hot | met |
 | `gbw_buffer` (stretch) | at least 10 MHz | 10.4 to 14.0 MHz | reported |
 | `kick` (stretch) | at most 0.1 mV after 1 us | 1 uV or less | reported |
 | `trim_step_max`, `trim_monotonic` | steps 0.1 to 0.9% | 0.78 to 0.87% | met |

@@ -41,4 +41,4 @@ Each attempt was a `make layout` and the 300-sample run above, on the extracted 
 
 In the second attempt sample 112 read 578 ppm/C. Its trimmed operating point at 27 C gave 0.9021 V, but the DC sweep of temperature, which solves its own first point, started at 0.9828 V at the same 27 C and code and came back to the working state over several steps; the sweep down from 125 C and the one up from -40 C ended 2.3 and 0.4 mV away from it. Fresh operating points at each temperature gave a smooth curve (12.5 ppm/C). Tighter tolerances, `noopiter` and more gmin steps left the first point as it was.
 
-`trim_tc` now holds the first point of each sweep to the checked operating point within 0.2 mV (`benches/sweep_start.ctl`, tests `sweep_start_*`), and a sweep that misses is replaced by fresh operating points at the same temperatures (`benches/temp_points.ctl`, test `temp_points_known`). In the last run every sweep started exactly at its operating point, and no sample needed the fresh points.
+`trim_tc` now holds the first point of each sweep to the checked operating point within 1 mV (`benches/sweep_start.ctl`, tests `sweep_start_*`), and a sweep that misses is replaced by fresh operating points at the same temperatures (`benches/drift.ctl`, `benches/temp_points.ctl`, test `temp_points_known`). In the last run every sweep started exactly at its operating point, and no sample needed the fresh points. The window was first 0.2 mV, but two operating points at the same code and temperature, solved from different starting points at `reltol=1e-4`, can differ by 0.21 mV (the model bench at tt, which then took the fresh points for a whole drift and ran four times as long).

@@ -40,8 +40,10 @@ Start-up and settling are explicit 1 ns steps. Below `vdd_on_v` the output is 0.
 
 | Corner | Largest difference | Where |
 |---|---|---|
-| tt | 0.62 mV | 90 C, code 8 |
+| tt | 0.44 mV | 97 C, code 8 |
 | ss_cold | 0.50 mV | 104 C, code 7 |
-| ff_hot | 0.80 mV | 90 C, code 8 |
+| ff_hot | 0.64 mV | 90 C, code 8 |
 
-The model sits 0.1 to 0.5 mV below the transistors at most points. Two operating points of the transistors at the same code and temperature, one from the code list and one that starts the drift sweep, differ by up to 0.2 mV at `reltol=1e-4`, which sets the floor of this comparison. Icarus and Verilator give the same output to 1 uV at every point.
+The model sits 0.1 to 0.6 mV below the transistors at most points. Two operating points of the transistors at the same code and temperature, solved from different starting points, differ by up to 0.2 mV at `reltol=1e-4`, which sets the floor of this comparison.
+
+The first version of `benches/model_ref.sp` swept the supply before the drift. The temperature sweep that followed the supply sweep then did not start at the checked operating point at tt and ff_hot, and the drift came from fresh operating points (`doc/notes/mc-300.md`), which took four times as long and read 0.62 and 0.80 mV. The drift now runs straight after the trim search, as in `trim_tc`, and the supply sweep comes last. The codes run in a deck of their own beside it (`benches/model_codes.sp`), and a corner takes about two minutes. Icarus and Verilator give the same output to 1 uV at every point.
