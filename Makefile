@@ -103,9 +103,11 @@ model-test: model-icarus model-verilator
 lub: layout
 	status=0; for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/check_lub.py build/layout/$$cell.gds || status=1; done; exit $$status
 
-# pictures of the drawn cells for the datasheet (generated, committed)
+# pictures of the drawn cells, and the datasheet's plots from the last signoff run (generated,
+# committed). sim/plots.py runs under python3, since PYTHON_EXE has klayout but no matplotlib.
 plots: layout
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/plot_cell.py $$cell || exit 1; done
+	python3 sim/plots.py
 
 # every configuration in signoff/; each must end SIGNOFF PASS or SIGNOFF OPEN
 signoff: layout

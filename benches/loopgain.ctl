@@ -16,6 +16,8 @@
 * op_check.ctl. A deck that changes values between sweeps sets them by alterparam, which the
 * reset keeps. It quits with exit code 1, and prints no figure, when either point is not the
 * working one, the probe gives no data, the loop is not closed, or the gain never crosses 1.
+* Last, it writes the complex gain against frequency to loop_gain_buffer, or to
+* loop_gain_core_code_N where the deck sets code.
 Vloop loop_sense loop_drive dc 0 ac 1
 Iloop 0 loop_drive dc 0 ac 0
 
@@ -102,4 +104,13 @@ print pm_deg ugf_mhz
 set loop_ugf_hz = "$&loop_ugf_hz"
 set loop_pm_deg = "$&pm_deg"
 set loop_dc_gain = "$&loop_dc"
+
+* CURVE FOR SIM/PLOTS.PY
+* stb_core.sp runs this file once per trim code, inside a foreach over code, so each code
+* writes a file of its own.
+if $?code
+  wrdata loop_gain_core_code_$code loop_gain
+else
+  wrdata loop_gain_buffer loop_gain
+end
 .endc

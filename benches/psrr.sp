@@ -37,6 +37,13 @@ set op_plot = $curplot
 let psrr_1k_db = -db(v(vref) / v(vdd))
 let psrr_core_1k_db = -db(v(xref.vbg) / v(vdd))
 print psrr_1k_db psrr_core_1k_db
+
+* REJECTION CURVE
+* A sweep of its own for sim/plots.py, after the figures above. It solves the same operating
+* point, and the script holds its 1 kHz point to psrr_1k_db.
+ac dec 20 1 100meg
+let supply_gain = v(vref)/v(vdd)
+wrdata psrr_sweep supply_gain
 .endc
 
 .end

@@ -14,7 +14,7 @@ Xref vdd 0 trim0 trim1 trim2 trim3 vref bgr_top
 
 .control
 set num_threads=1
-save v(vref) i(vdd) v(xref.vx) v(xref.va) v(xref.vbg)
+save v(vdd) v(vref) i(vdd) v(xref.vx) v(xref.va) v(xref.vbg)
 tran 20n 100u 0 50n uic
 .include startup_check.ctl
 let settle_sig = v(vref)
@@ -26,6 +26,9 @@ echo "t_settle_us = $&t_settle_us"
 echo "vout_v = $&vout_v"
 echo "idd_ua = $&idd_ua"
 echo "vref_peak_v = $&vref_peak_v"
+
+* WAVEFORMS FOR SIM/PLOTS.PY
+wrdata startup_wave v(vdd) v(vref)
 .endc
 
 .end

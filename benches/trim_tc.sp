@@ -55,6 +55,16 @@ echo "vout_min_v = $&vout_min_v"
 echo "vout_max_v = $&vout_max_v"
 echo "vout_untrimmed_v = $&vout_untrimmed_v"
 echo "sense_mv = $&sense_mv"
+
+* DRIFT CURVES
+* For sim/plots.py, the judged hot and cold against the temperatures of their sweeps. Fresh
+* points in drift.ctl are solved at the same temperatures.
+setplot $hot_plot
+let drift_vref = const.hot
+wrdata drift_hot drift_vref
+setplot $cold_plot
+let drift_vref = const.cold
+wrdata drift_cold drift_vref
 .endc
 
 .end

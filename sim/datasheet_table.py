@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Types out the datasheet's table of rows from a signoff run's values.csv and the configuration.
 
-    python3 sim/datasheet_table.py [build/signoff/bgr/spec/values.csv]
+    python3 sim/datasheet_table.py [VALUES.csv ...]
 
 Each row gives its limit, the range at each corner, the margin of the worst value to its limit
-and the netlist that made it. The output is pasted into doc/datasheet.md as it stands.
+and the netlist that made it. A row found in a later file replaces that row of the earlier ones,
+for a bench run again after the full run. The default is build/signoff/bgr/spec/values.csv. The
+output is pasted into doc/datasheet.md as it stands.
 """
 import csv
 import os
@@ -31,17 +33,20 @@ def number(value):
 
 
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/signoff/bgr/spec/values.csv")
-    if not os.path.isfile(path):
-        sys.exit(f"datasheet_table: no file {path}")
-    values = defaultdict(lambda: defaultdict(list))
-    with open(path) as source:
-        for record in csv.DictReader(source):
-            try:
-                value = float(record["value"])
-            except ValueError:
-                sys.exit(f"datasheet_table: {path}: '{record['value']}' of {record['row']} is not a number")
-            values[record["row"]][record["where"].split()[0]].append(value)
+    paths = sys.argv[1:] or [os.path.join(ROOT, "build/signoff/bgr/spec/values.csv")]
+    values = {}
+    for path in paths:
+        if not os.path.isfile(path):
+            sys.exit(f"datasheet_table: no file {path}")
+        found = defaultdict(lambda: defaultdict(list))
+        with open(path) as source:
+            for record in csv.DictReader(source):
+                try:
+                    value = float(record["value"])
+                except (TypeError, ValueError):
+                    sys.exit(f"datasheet_table: {path}: '{record.get('value')}' of {record.get('row')} is not a number")
+                found[record["row"]][record["where"].split()[0]].append(value)
+        values.update(found)
 
     print("| Row | Limit | tt | ss_cold | ff_hot | Margin | Netlist |")
     print("|---|---|---|---|---|---|---|")
