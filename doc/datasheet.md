@@ -131,5 +131,6 @@ The plots are made by `make plots` (`sim/plots.py`) from the run folders of `sig
 
 - `startup_peak`: `vref` rises to 2.2 to 3.0 V for about 1 us during the 10 us supply ramp before it settles, against the project's own limit of 1.0 V. An ADC reference input that can't take this needs the reference held off or clamped until it has settled (`doc/notes/startup-overshoot.md`).
 - `fz_core`: the core loop's nulling zero sits at 2.6 to 5.4 times its crossover against 2.5 to 3.5; the loop keeps 59 degrees of margin or more (`doc/notes/core-loop-bias.md`).
+- A start-up at ss_cold, -40 C ended in the npn-off state (vref 0.54 V) in one of 30 mismatch samples of a run outside the rows; the locked `startup_mc` runs 8 samples at tt, where every sample starts. It is not analysed yet.
 - LU.b is judged by the project's own script, because the kit's deck tests a weaker rule.
 - The trim tree, buffer and start-up have no layout.
