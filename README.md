@@ -55,7 +55,7 @@ The rows from `trim_step_max` on are the project's own (`signoff/bgr.toml`). The
 
 `signoff run signoff/bgr.toml --release`, tried on a clean clone of this design (commit 24d8b9c), ended `SIGNOFF FAIL` with 25 of 28 spec items passed and faults 3 of 3 caught: the release bars admit no open row, and `startup_peak`, `startup_peak_mc` and `fz_core` carry no `out_of_reach` records in the locked file, which only the lock can add. Its lock check was not applicable there, since a clone in a temporary folder has no shared lock beside it.
 
-A whole `bash .ci/run` took 16 min 13 s on 8 cores from a clean clone.
+A whole `bash .ci/run` from a clean clone took 16 min 13 s on 8 cores before the model bench and its planted fault were added (commit 6d763ab). Each adds about two minutes a corner, to the spec rows and to the fault runs.
 
 Outside CI: `make mc-300` (300 samples of `trim_tc`, `doc/notes/mc-300.md`) gives at most 58.9 ppm/C, no sample over 60; `make crossings` (`doc/notes/crossings.md`) gives a value at every crossing, and the buffer's margin and placement hold at all of them.
 
